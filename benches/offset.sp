@@ -1,0 +1,68 @@
+kerchop offset of the chopped integrator 1, input shorted at vcm, DAC +1 -1 -1 +1
+
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+
+.param period=195.3125n
+.param tclk=10n
+.param chopping=1
+* reset, then 32 counted cycles and the phi1 that ends the last
+.param tstop={tclk+35.75*period}
+
+* SUPPLY AND REFERENCES
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vcm_src vcm_s 0 {vdd/2}
+rcm vcm_s vcm 20
+vrp_src vrefp_s 0 {vdd/2+0.5}
+rrp vrefp_s vrefp 20
+vrn_src vrefn_s 0 {vdd/2-0.5}
+rrn vrefn_s vrefn 20
+
+* INPUT SHORTED AT VCM
+rinp vcm_s inp 1k
+rinn vcm_s inn 1k
+
+* CLOCK, RESET, CHOP, DAC PATTERN
+* int_reset falls just after the clk edge that starts cycle 0. chop toggles
+* 2 ns after every clk edge from cycle 1 on, as the sequencer's flip-flop
+* does at fs/2, and y follows +1 -1 -1 +1 from cycle 0, 3 ns after the edge
+* as the comparator's latch does.
+vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
+rclk clk_s clk 200
+vrst rst_s 0 pwl(0 {vdd} {tclk+3*period+1n} {vdd} {tclk+3*period+1.2n} 0)
+rrst rst_s int_reset 200
+vchop chop_s 0 pulse(0 {vdd*chopping} {tclk+4*period+2n} 0.2n 0.2n {period-0.2n} {2*period})
+rchop chop_s chop 200
+vy y_s 0 pulse(0 {vdd} {tclk+2*period+3n} 0.2n 0.2n {2*period-0.2n} {4*period})
+ry y_s y 200
+
+* BLOCKS
+* Integrator 2 is the load: its Cs2 samples x1 in phi1.
+xbias ib_ota1 ib_ota2 ib_cmp vcmi vdd 0 biasgen
+xclk clk y chop int_reset p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b
++ vdd 0 clockgen
+xint1 inp inn x1p x1n vrefp vrefn vcm vcmi ib_ota1 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
++ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd 0 integrator1
+xint2 x1p x1n x2p x2n vrefp vrefn vcm vcmi ib_ota2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
++ dy dy_b dyn dyn_b rst rst_b vdd 0 integrator2
+* comparator input load and bias sink
+rcmp ib_cmp vdd 100k
+
+.options method=gear reltol=1e-4
+.tran 0.1n {tstop} 0 0.5n
+
+* The second run holds chop low, so the same mismatch sample shows the raw
+* offset that chopping removes.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(x1p) v(x1n) v(p2d) v(int_reset)
+run
+wrdata offset_chopped.dat v(x1p) v(x1n) v(p2d) v(int_reset)
+alterparam chopping=0
+reset
+run
+wrdata offset_raw.dat v(x1p) v(x1n) v(p2d) v(int_reset)
+.endc
+.end

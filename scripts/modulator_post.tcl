@@ -1,0 +1,86 @@
+# tclsh scripts/modulator_post.tcl [DIR]
+# Reads modulator.dat from DIR (default $SIGNOFF_DIR) and prints the figures
+# of the modulator bench.
+source [file join [file dirname [info script]] measure.tcl]
+
+set cycles 200
+set a1 0.25
+set vref 1.0
+set full_scale 1.0
+set settle 1e-9   ;# x1 and y are read this long before p2d rises
+
+proc main {directory} {
+    global cycles a1 vref full_scale settle
+    set table [measure::read_table [file join $directory modulator.dat]]
+    set time [measure::column $table time]
+    set x1p [measure::column $table *x1p*]
+    set x1n [measure::column $table *x1n*]
+    set x2p [measure::column $table *x2p*]
+    set x2n [measure::column $table *x2n*]
+    set y [measure::column $table *.y)]
+    set p2d [measure::column $table *p2d*]
+    set reset [measure::column $table *int_reset*]
+    set source_p [measure::column $table *inp_s*]
+    set source_n [measure::column $table *inn_s*]
+    set supply [measure::column $table *vdd_src*]
+    set current [measure::column $table i(vdd)]
+    set vdd [lindex $supply end]
+    set half [expr {$vdd / 2.0}]
+
+    # COUNTED CYCLES
+    # Cycle 0 is the first phi2 after int_reset falls. Its x1 and y are read
+    # at the end of phi1, when x1 still holds the state before the transfer.
+    lassign [measure::cycle_times $time $p2d $reset $half $settle [expr {$cycles + 1}]] release starts
+    set x1 [measure::differential $time $x1p $x1n $starts]
+    set bits {}
+    foreach level [lrange [measure::sample $time $y $starts] 0 end-1] {
+        lappend bits [expr {$level > $half ? 1 : -1}]
+    }
+    set stop [lindex $starts end]
+
+    # ESTIMATE
+    set vin [expr {[lindex [measure::sample $time $source_p [list $stop]] 0] - [lindex [measure::sample $time $source_n [list $stop]] 0]}]
+    set estimate [measure::charge_balance $bits $x1 $a1 $vref]
+    set error_pct [measure::error_pct $estimate $vin $full_scale]
+
+    # HEADROOM
+    set margin1 [measure::worst [list [measure::rail_margin $time $x1p 0 $vdd $release] [measure::rail_margin $time $x1n 0 $vdd $release]] min]
+    set margin2 [measure::worst [list [measure::rail_margin $time $x2p 0 $vdd $release] [measure::rail_margin $time $x2n 0 $vdd $release]] min]
+
+    # POWER
+    set power {}
+    foreach v $supply i $current { lappend power [expr {-$v * $i}] }
+    set power_mw [expr {[measure::average $time $power $release $stop] * 1e3}]
+
+    # DAC HOLD
+    # y must not change while p2d is high. For each y edge after release, the
+    # time since p2d last fell, negative where p2d is still high.
+    set falls [measure::crossings $time $p2d $half fall]
+    set rises [measure::crossings $time $p2d $half rise]
+    set holds {}
+    foreach edge [concat [measure::crossings $time $y $half rise] [measure::crossings $time $y $half fall]] {
+        if {$edge < $release} { continue }
+        set last_fall ""
+        foreach f $falls { if {$f <= $edge} { set last_fall $f } }
+        set last_rise ""
+        foreach r $rises { if {$r <= $edge} { set last_rise $r } }
+        if {$last_rise ne "" && ($last_fall eq "" || $last_rise > $last_fall)} {
+            lappend holds [expr {-1.0 * ($edge - $last_rise) * 1e9}]
+        } elseif {$last_fall ne ""} {
+            lappend holds [expr {($edge - $last_fall) * 1e9}]
+        }
+    }
+    if {[llength $holds] == 0} { error "y never changes after reset" }
+
+    puts [format "vin_v = %.6f" $vin]
+    puts [format "vest_v = %.6f" $estimate]
+    puts [format "cb_error_pct = %.4f" $error_pct]
+    puts [format "int1_margin_v = %.4f" $margin1]
+    puts [format "int2_margin_v = %.4f" $margin2]
+    puts [format "power_mw = %.4f" $power_mw]
+    puts [format "dac_hold_ns = %.3f" [measure::worst $holds min]]
+    puts [format "x1_start_v = %.5f" [lindex $x1 0]]
+    puts [format "ones_share = %.4f" [expr {([llength [lsearch -all $bits 1]]) / double($cycles)}]]
+}
+
+measure::run_post modulator_post main

@@ -1,0 +1,217 @@
+# tclsh tests/run.tcl
+# Tests of the project's own measurement scripts.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+
+set passed 0
+set failed 0
+set failures {}
+
+proc check {name script expected {tolerance 0}} {
+    global passed failed failures
+    if {[catch {uplevel 1 $script} result]} {
+        incr failed
+        lappend failures "$name: raised '$result'"
+        return
+    }
+    if {[string is double -strict $expected] && [string is double -strict $result]} {
+        set ok [expr {abs($result - $expected) <= $tolerance}]
+    } else {
+        set ok [expr {$result eq $expected}]
+    }
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        lappend failures "$name: got $result, expected $expected"
+    }
+}
+
+proc check_error {name script pattern} {
+    global passed failed failures
+    if {[catch {uplevel 1 $script} result]} {
+        if {[string match $pattern $result]} {
+            incr passed
+        } else {
+            incr failed
+            lappend failures "$name: error '$result' does not match '$pattern'"
+        }
+    } else {
+        incr failed
+        lappend failures "$name: no error, returned '$result'"
+    }
+}
+
+set work [file join $root build tests]
+file delete -force $work
+file mkdir $work
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# IDEAL MODULATOR
+# Second-order Boser-Wooley loop with a1 = b1 = 1/4, a2 = 1/2, b2 = 1/4.
+# Returns bits for cycles 0..N-1 and x1 for cycles 0..N.
+proc ideal_modulator {vin cycles {offset 0.0}} {
+    set x1 0.0
+    set x2 0.0
+    set bits {}
+    set states [list $x1]
+    for {set n 0} {$n < $cycles} {incr n} {
+        set bit [expr {$x2 >= 0 ? 1 : -1}]
+        set x2 [expr {$x2 + 0.5 * $x1 - 0.25 * $bit}]
+        set x1 [expr {$x1 + 0.25 * ($vin + $offset - $bit)}]
+        lappend bits $bit
+        lappend states $x1
+    }
+    return [list $bits $states]
+}
+
+# CHARGE BALANCE
+check "charge balance, hand case" {measure::charge_balance {1 -1 1} {0 0.1 -0.05 0.2} 0.25 1.0} 0.6 1e-12
+lassign [ideal_modulator 0.25 200] bits states
+check "charge balance, ideal loop at +1/4 FS" {measure::charge_balance $bits $states 0.25 1.0} 0.25 1e-12
+lassign [ideal_modulator -0.3 200] bits states
+check "charge balance, ideal loop at -0.3 V" {measure::charge_balance $bits $states 0.25 1.0} -0.3 1e-12
+check_error "charge balance, x1 one short" {measure::charge_balance {1 -1} {0 0.1} 0.25 1.0} "need 3 x1 samples*"
+check_error "charge balance, bad bit" {measure::charge_balance {1 0} {0 0.1 0.2} 0.25 1.0} "bit '0'*"
+
+# ERROR
+check "error above" {measure::error_pct 0.2525 0.25 1.0} 0.25 1e-9
+check "error below" {measure::error_pct 0.2475 0.25 1.0} 0.25 1e-9
+check "error of a negative input" {measure::error_pct -0.26 -0.25 1.0} 1.0 1e-9
+check_error "error, zero full scale" {measure::error_pct 0.1 0.1 0} "full scale*"
+
+# OFFSET
+# Leaky integrator of finite gain A = 562 (55 dB), driven by the DAC pattern
+# +1, -1, -1, +1 from x1 = 0, whose x1 mean is zero, so the leak reads as no
+# offset.
+proc leaky_trace {offset gain pattern cycles} {
+    set a1 0.25
+    set x1 0.0
+    set trace [list $x1]
+    for {set n 0} {$n < $cycles} {incr n} {
+        set dac [lindex $pattern [expr {$n % [llength $pattern]}]]
+        set x1 [expr {(1.0 - $a1 / $gain) * $x1 + $a1 * ($dac + $offset)}]
+        lappend trace $x1
+    }
+    return $trace
+}
+check "offset, leaky trace, 0 uV" {expr {[measure::offset [leaky_trace 0.0 562 {1 -1 -1 1} 32] 0.25] * 1e6}} 0.0 5.0
+check "offset, leaky trace, +300 uV" {expr {[measure::offset [leaky_trace 300e-6 562 {1 -1 -1 1} 32] 0.25] * 1e6}} 300.0 15.0
+check "offset, leaky trace, -300 uV reads its magnitude" {expr {[measure::offset [leaky_trace -300e-6 562 {1 -1 -1 1} 32] 0.25] * 1e6}} 300.0 15.0
+check "offset, pattern +1 +1 -1 -1 leaks into the figure" {
+    expr {[measure::offset [leaky_trace 0.0 562 {1 1 -1 -1} 32] 0.25] * 1e6 > 100.0}
+} 1
+check_error "offset, one sample" {measure::offset {0.1} 0.25} "need at least two*"
+
+# WORST
+check "max, rising order" {measure::worst {1 2 3} max} 3
+check "max, falling order" {measure::worst {3 2 1} max} 3
+check "min, rising order" {measure::worst {1 2 3} min} 1
+check "min, falling order" {measure::worst {3 2 1} min} 1
+check "furthest from one, high first" {measure::worst {1.08 0.95} far_from_one} 1.08
+check "furthest from one, low first" {measure::worst {0.95 1.08} far_from_one} 1.08
+check "furthest from one, zero current" {measure::worst {1.0 0.0 1.05} far_from_one} 0.0
+check_error "worst of nothing" {measure::worst {} max} "no values"
+
+# WAVEFORMS
+set ramp_t {0 1 2 3 4}
+set ramp_v {0 1 0 1 0}
+check "rising crossings" {measure::crossings $ramp_t $ramp_v 0.25 rise} {0.25 2.25}
+check "falling crossings" {measure::crossings $ramp_t $ramp_v 0.25 fall} {1.75 3.75}
+check_error "crossings, bad direction" {measure::crossings $ramp_t $ramp_v 0.5 up} "direction*"
+check "sample" {measure::sample $ramp_t $ramp_v {0.5 2.75}} {0.5 0.75}
+check_error "sample outside" {measure::sample $ramp_t $ramp_v {5.0}} "*outside*"
+check "rail margin" {measure::rail_margin {0 1 2 3} {0.1 0.5 1.6 0.9} 0 1.8 1} 0.2 1e-12
+check "rail margin ignores the reset" {measure::rail_margin {0 1 2 3} {0.01 0.5 1.5 0.9} 0 1.8 1} 0.3 1e-12
+check "average of a ramp" {measure::average {0 1 2} {0 1 2} 0 2} 1.0 1e-12
+check "average of a part window" {measure::average {0 1 2} {0 1 2} 0.5 1.5} 1.0 1e-12
+
+# NOISE
+# A resistor's noise through an RC low-pass integrates to kT/C.
+set boltzmann 1.380649e-23
+set kelvin 300.0
+set resistance 10e3
+set capacitance 1e-12
+set frequencies {}
+set densities {}
+for {set k 0} {$k <= 800} {incr k} {
+    set f [expr {10.0 ** (2.0 + $k / 100.0)}]
+    lappend frequencies $f
+    lappend densities [expr {sqrt(4 * $boltzmann * $kelvin * $resistance) / sqrt(1 + (2 * 3.141592653589793 * $f * $resistance * $capacitance)**2)}]
+}
+set ktc [expr {sqrt($boltzmann * $kelvin / $capacitance)}]
+check "noise of RC equals kT/C" {expr {[measure::integrate_noise $frequencies $densities 1e10] / $ktc}} 1.0 0.05
+check "noise of a flat density" {measure::integrate_noise {0 100} {1e-6 1e-6} 100} 1e-5 1e-12
+check "noise stops at the limit" {measure::integrate_noise {0 100 200} {1e-6 1e-6 1e-6} 100} 1e-5 1e-12
+check_error "noise, limit beyond data" {measure::integrate_noise {0 100} {1e-6 1e-6} 1000} "*lies above*"
+check_error "noise, falling frequencies" {measure::integrate_noise {0 100 50} {1 1 1} 60} "*not increasing*"
+
+# TABLES
+write_file [file join $work good.dat] "time v(a) i(vdd)\n0 1 2\n1e-9 1.5 -2e-3\n"
+check "table column" {measure::column [measure::read_table [file join $work good.dat]] *a*} {1 1.5}
+check_error "table, missing file" {measure::read_table [file join $work none.dat]} "cannot read*"
+write_file [file join $work garbled.dat] "time v(a)\n0 1\n1e-9 abc\n"
+check_error "table, garbled number" {measure::read_table [file join $work garbled.dat]} "*'abc' is not a number"
+write_file [file join $work short.dat] "time v(a)\n0 1\n1e-9\n"
+check_error "table, short row" {measure::read_table [file join $work short.dat]} "*1 fields, expected 2"
+check_error "table, missing column" {measure::column [measure::read_table [file join $work good.dat]] *b*} "expected one column*"
+
+# MODULATOR POST SCRIPT
+# A synthetic run of the ideal loop, written as the bench writes it: 10 ns
+# edges, reset released on a clk edge, 1 mA from 1.8 V.
+proc synthetic_run {path vin cycles} {
+    lassign [ideal_modulator $vin [expr {$cycles + 4}]] bits states
+    set period 195.3125e-9
+    set vdd 1.8
+    set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p2d) v(xdut.int_reset) v(inp_s) v(inn_s) v(vdd_src) i(vdd)"]
+    set release [expr {2.0 * $period + 1e-9}]
+    for {set n 0} {$n < [llength $bits]} {incr n} {
+        set x1 [lindex $states $n]
+        set x1_next [lindex $states [expr {$n + 1}]]
+        set y [expr {[lindex $bits $n] > 0 ? $vdd : 0.0}]
+        set start [expr {$n * $period}]
+        # phi1, then phi2 moves x1 to its next state
+        foreach {offset x p2d} [list 0.0 $x1 0 [expr {0.5 * $period - 2e-9}] $x1 0 \
+                                    [expr {0.5 * $period}] $x1 $vdd [expr {0.9 * $period}] $x1_next $vdd \
+                                    [expr {$period - 2e-9}] $x1_next 0] {
+            set t [expr {$start + $offset + ($offset == 0.0 ? 1e-10 : 0.0)}]
+            set reset [expr {$t < $release ? $vdd : 0.0}]
+            lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e" $t \
+                [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}] 0.95 0.85 $y $p2d $reset \
+                [expr {0.9 + $vin / 2}] [expr {0.9 - $vin / 2}] $vdd -1e-3]
+        }
+    }
+    write_file $path "[join $rows \n]\n"
+}
+set post [file join $root scripts modulator_post.tcl]
+file mkdir [file join $work run]
+synthetic_run [file join $work run modulator.dat] 0.25 200
+set output ""
+check "post script runs on a synthetic run" {set output [exec tclsh $post [file join $work run]]; string length $output} 1 1e9
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} { error "no $name in output" }
+    return $value
+}
+check "post script, estimate error" {figure $output cb_error_pct} 0.0 1e-3
+check "post script, input" {figure $output vin_v} 0.25 1e-6
+check "post script, x2 margin" {figure $output int2_margin_v} 0.85 1e-6
+check "post script, power" {figure $output power_mw} 1.8 1e-6
+check "post script, y holds after p2d falls" {expr {[figure $output dac_hold_ns] > 0}} 1
+file mkdir [file join $work negative]
+synthetic_run [file join $work negative modulator.dat] -0.4 200
+check "post script, negative input" {figure [exec tclsh $post [file join $work negative]] vest_v} -0.4 1e-4
+file mkdir [file join $work empty]
+check_error "post script, missing data" {exec tclsh $post [file join $work empty]} "*cannot read*"
+file mkdir [file join $work cut]
+synthetic_run [file join $work cut modulator.dat] 0.25 150
+check_error "post script, run cut short" {exec tclsh $post [file join $work cut]} "*need 201*"
+
+# RESULT
+foreach failure $failures { puts "FAIL $failure" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,89 @@
+# OTA1 and OTA2
+
+## Design
+
+Both OTAs are folded cascodes with a PMOS input pair, NMOS sinks at the fold, NMOS and PMOS cascodes, and PMOS current sources on top. The input common mode is vcmi (about 0.45 V), which leaves the tail about 0.47 V of headroom at 1.8 V. The output common mode is set to vcm by a switched-capacitor CMFB on the OTA's own outputs.
+
+Each cell is split into a core (`ota1_core`, `ota2_core`) and a CMFB half (`ota1_cmfb`, `ota2_cmfb`), joined at the control node ctl. The top-level subcircuits `ota1` and `ota2` only join the two halves. The loop-gain benches place the halves apart so the common-mode loop can be opened at ctl.
+
+| cell | ports | ibias |
+| --- | --- | --- |
+| ota1 | inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss | 20 uA |
+| ota2 | inp inn outp outn vcm ibias p1 p1_b p2 p2_b vdd vss | 10 uA |
+
+v(outp) - v(outn) = +A (v(inp) - v(inn)) in both chopper states of ota1.
+
+### Bias
+
+The ibias pin is a diode-connected PFET from vdd (W/L = 28/1 in ota1, 14/1 in ota2, 0.7 uA/sq). Every PMOS current source mirrors it at the same L and density. Three 5 uA branches make the rest:
+
+- vbn for the sinks, from an NMOS replica whose drain is held at the fold level by a cascode, so the sink ratio holds at low vds.
+- vcn, from a cascode replica over a triode device, which puts the fold nodes near 0.27 V.
+- vcp, from the PMOS version of the same stack, which puts the top drains near vdd - 0.25 V.
+
+Mirror devices are kept at W >= 7 um. The kit's models are binned by W, and an early ota2 with 5.6 um mirrors against a 14 um reference carried 11 % more sink current than drawn, which moved the output common mode by 55 mV.
+
+### Chopping in OTA1
+
+ota1 has three choppers. The input chopper (nfet_01v8_lvt, W = 2 um) sits between the pins and the pair gates at about 0.45 V. The fold chopper (nfet_01v8_lvt, W = 10 um, 75 ohm) sits between the sinks and the NMOS cascode sources at about 0.27 V, and undoes the input reversal. The top chopper (pfet_01v8, W = 20 um, 190 ohm) sits between the top sources and the PMOS cascode sources at about vdd - 0.27 V. The pair, the sinks and the top sources are all chopped, and the outputs never reverse. cha passes straight and chb crosses.
+
+### CMFB
+
+Sense capacitors Cc run from each output to ctl. In phi1 each refresh capacitor Cr sits between vcm and the ibias node. In phi2 it is placed across Cc. ctl drives a part of each top source (30 of 91 uA in ota1, 11 of 28 uA in ota2), a PFET of the same L and density as the ibias diode. The ibias node is therefore the nominal control level, and in steady state vocm - vcm = v(ctl) - v(ibias).
+
+The control levels are a PMOS vsg below vdd. They are near 0.66 V at tt, lower at ss_cold and about 1 V at ff_hot, so a single nfet_01v8_lvt (W = 1 um, 1.4 kohm at tt, Ron*Cr = 0.1 ns) serves on that side at every corner. The switches to the outputs are `bootswitch` cells. vcm is 0.81 V at ss_cold, at the edge of the dead band of a plain transmission gate, so the vcm switches are `bootswitch` cells as well.
+
+| | Cc | Cr |
+| --- | --- | --- |
+| ota1 | 0.15 pF (MIM 8.66 x 8.66) | 75 fF (MIM 6 x 6) |
+| ota2 | 0.13 pF (MIM 8 x 8) | 75 fF (MIM 6 x 6) |
+
+### Main sizes
+
+| device | ota1 | ota2 |
+| --- | --- | --- |
+| tail | 246/1, 168 uA | 84/1, 56 uA |
+| input pair | 80/0.2, 84 uA, gm/Id 14.5 | 29.6/0.2, 28 uA, gm/Id 14.7 |
+| sinks | 214/1, 175 uA | 72.5/1, 56 uA |
+| NMOS cascodes | 40/0.5, 91 uA | 14.8/0.5, 28 uA |
+| top sources, fixed + ctl | 84/1 + 42/1, 61 + 30 uA | 25.2/1 + 15.5/1, 17 + 11 uA |
+| PMOS cascodes | 80/0.5 | 29.6/0.5 |
+
+The pair uses L = 0.2 um because the sky130 PFET threshold rises steeply with L, and the tail needs headroom at 1.62 V. The pair's low intrinsic gain (about 30) is the main loss at the fold, and it still leaves 66 dB.
+
+The slew rate of a folded cascode is I_tail/2 over the load, as long as each top source carries more than I_tail/2, so the cascode on the starved side stays on. The phi2 load on each ota1 output is about 3.3 pF (1.1 pF of load and wire, 1.85 pF through Ci1, and the CMFB capacitors). Meeting 25 V/us needs 84 uA a side with 91 uA in the top sources, which puts ota1 at 374 uA instead of the 360 uA budget.
+
+## Benches
+
+`benches/ota1.sp` and `benches/ota2.sp` rebuild the integrator networks around the OTA from kit switches held in one phase state by DC gate levels and kit MIM capacitors. The bootstrapped switches of the integrators are modelled by their main lvt device with the gate at vcm + vdd.
+
+- ota1 sees Cs1 = 2 pF, Ci1 = 8 pF, 0.3 pF summing-node parasitic and 1 pF load. In phi1 Cs2 = 0.5 pF is added on x1.
+- ota2 sees Cs2 = 0.5 pF, Cd2 = 0.25 pF, Ci2 = 1 pF, 0.5 pF load and 20 fF of comparator gates.
+
+The differential loop is opened with Tian's voltage and current injection between each summing node and the OTA input. The common-mode loop is opened the same way at ctl. Every node that only sees capacitors in a given state (summing nodes, ctl, floating bottom plates, closed bootstrap capacitors) is held through 1 Gohm from an ideal level, which is open above a few hundred Hz. ctl is held at v(ibias) + vocm - vcm, which is what the refresh capacitors give it, so the operating point has the outputs at vcm and the inputs at vcmi. The DC gain is vod/vid at the OTA pins at 10 Hz.
+
+A second copy of the OTA runs clocked for 20 periods in its integrator with the sampling capacitors on vcm, so x1 keeps a 0.5 V differential set by `.ic`. Clocks come through 1 kohm with 0.2 ns edges, and in ota1 the chopper reverses 10 ns into every phi1. The last period gives cm_shift_mv and idd_ua. In ota1 the Cs1 bottom plates then step by 0.5 V a side at the start of phi2, and slew_vus is the slower of the two output slopes.
+
+## Results at tt
+
+From `signoff sim signoff/kerchop.toml ota1 --corner tt` and the same for ota2.
+
+| figure | ota1 | ota2 | target |
+| --- | --- | --- | --- |
+| gain_db (phi1 / phi2) | 66.2 / 66.2 | 66.7 / 66.8 | 65 typical, 55 every corner |
+| pm_deg (phi1 / phi2) | 85.8 / 98.1 | 83.6 / 92.2 | 65 typical, 60 every corner |
+| cm_pm_deg (phi1 / phi2) | 88.8 / 89.6 | 87.1 / 87.7 | 60 |
+| fc_mhz (phi1 / phi2) | 81.8 / 47.7 | 75.0 / 27.7 | ota1 phi2 15 at ss_hot |
+| gain_db_crossed | 66.2, positive sign | | |
+| idd_ua | 373.6 (0.67 mW) | 138.1 (0.25 mW) | 360 / 139 |
+| cm_shift_mv | 1.1 | 0.3 | |
+| slew_vus | 25.3 | | 25 |
+
+The phi2 phase margin is above 90 degrees because Cs1 reaches the summing node through a switch, and the resulting zero in the feedback factor adds phase near crossover.
+
+## Open points
+
+- Only tt has been simulated. At ss_cold the pair's vsg rises, and the tail's 0.47 V of tt headroom shrinks by the 0.18 V supply drop and the threshold shift. This is the first thing to check at the corners.
+- The sink widths were trimmed so that vocm = vcm at tt. The residual current mismatch between the PMOS and NMOS mirrors moves with vdd and temperature, and it appears as an offset of the output common mode equal to the mismatch over the CMFB transconductance (about 0.34 mS in ota1, 0.12 mS in ota2).
+- The slew margin is small (25.3 V/us). The cap-high corners add load, so ss may fall slightly below 25 V/us.
+- ota1 is 0.02 mW over its power budget, as a consequence of the slew requirement.
