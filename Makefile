@@ -40,7 +40,8 @@ typical: build
 
 # SWITCH ON-RESISTANCE SWEEP
 ron-sweep:
-	tclsh scripts/ron_sweep.tcl
+	tclsh scripts/ron_sweep.tcl tt
+	tclsh scripts/ron_sweep.tcl ss_cold
 
 clean:
 	rm -rf build

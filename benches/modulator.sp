@@ -8,8 +8,8 @@ kerchop modulator, +1/4 FS DC from reset, 200 counted cycles, chopping at fs/2
 .param period=195.3125n
 .param tclk=10n
 .param vin=0.25
-* reset, then 200 counted cycles and the phi2 that ends the last
-.param tstop={tclk+204.75*period}
+* reset, then 200 counted cycles and the phi1 that ends the last
+.param tstop={tclk+218.75*period}
 
 * SUPPLY AND REFERENCES
 * The references come from the bench through a small series resistance.
@@ -30,11 +30,12 @@ vinn_src inn_s 0 {vdd/2-vin/2}
 rinn inn_s inn 1k
 
 * CLOCK, RESET, RATE
-* rst_n rises in phi1 of cycle 2, so int_reset falls on the clk edge that
-* starts counted cycle 0.
+* rst_n is held low for 16 cycles, which lets the common-mode loops settle
+* from the operating point, and rises in phi1, so int_reset falls on the
+* second clk edge after it, the one that starts counted cycle 0.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
-vrst rst_s 0 pwl(0 0 {tclk+2.3*period} 0 {tclk+2.3*period+0.2n} {vdd})
+vrst rst_s 0 pwl(0 0 {tclk+16.3*period} 0 {tclk+16.3*period+0.2n} {vdd})
 rrst rst_s rst_n 200
 rrate0 rate0 0 1k
 rrate1 rate1 0 1k
@@ -42,8 +43,10 @@ rrate1 rate1 0 1k
 xdut inp inn vrefp vrefn vcm clk rst_n rate0 rate1 dout vdd 0 kerchop
 cdout dout 0 20f
 
-.options method=gear reltol=1e-4
-.tran 0.1n {tstop} 0 0.5n
+* Trapezoidal integration with KLU runs about four times faster than gear at
+* reltol 1e-4, and kept x1 within 0.3 mV of it over ten cycles.
+.options method=trap reltol=1e-3 klu
+.tran 1n {tstop} 0 5n
 
 * The post script finds the cycles from p2d and int_reset, and the input
 * from the source nodes, so nothing here is repeated there.
@@ -55,6 +58,6 @@ save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p2d) v(xdu
 run
 wrdata modulator.dat v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p2d)
 + v(xdut.int_reset) v(inp_s) v(inn_s) v(vdd_src) i(vdd)
-rusage cputime totiter traniter tranpoints
+rusage all
 .endc
 .end

@@ -1,6 +1,5 @@
 kerchop ota1 loop gain in integrator 1, both phase states, and clocked common-mode check
 
-.param vcmi=0.45
 .param period=195.3125n
 * phase state of the loop-gain network, 1 for phi1 and 0 for phi2
 .param ph1=1
@@ -13,12 +12,17 @@ kerchop ota1 loop gain in integrator 1, both phase states, and clocked common-mo
 Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
 Vcm vcm 0 {vdd/2}
-Vcmi vcmi 0 {vcmi}
 Vrefp vrefp 0 {vdd/2+0.5}
 Vrefn vrefn 0 {vdd/2-0.5}
-* biasgen stand-in
-Ib ibias 0 20u
-Ibt ibiast 0 20u
+* BIAS
+* One bias generator for the network under test and one for the clocked
+* copy, so each OTA has its own sink. The first also makes vcmi.
+xbias ibias ibx2 ibx3 vcmi vdd 0 biasgen
+xbiast ibiast ibt2 ibt3 vcmit vdd 0 biasgen
+rbx2 ibx2 vdd 100k
+rbx3 ibx3 vdd 100k
+rbt2 ibt2 vdd 100k
+rbt3 ibt3 vdd 100k
 
 * STATIC PHASE LEVELS
 Vp1 p1 0 {vdd*ph1}

@@ -1,6 +1,5 @@
 kerchop ota2 loop gain in integrator 2, both phase states, and clocked common-mode check
 
-.param vcmi=0.45
 .param period=195.3125n
 * phase state of the loop-gain network, 1 for phi1 and 0 for phi2
 .param ph1=1
@@ -11,12 +10,17 @@ kerchop ota2 loop gain in integrator 2, both phase states, and clocked common-mo
 Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
 Vcm vcm 0 {vdd/2}
-Vcmi vcmi 0 {vcmi}
 Vrefp vrefp 0 {vdd/2+0.5}
 Vrefn vrefn 0 {vdd/2-0.5}
-* biasgen stand-in
-Ib ibias 0 10u
-Ibt ibiast 0 10u
+* BIAS
+* One bias generator for the network under test and one for the clocked
+* copy, so each OTA has its own sink. The first also makes vcmi.
+xbias ibx1 ibias ibx3 vcmi vdd 0 biasgen
+xbiast ibt1 ibiast ibt3 vcmit vdd 0 biasgen
+rbx1 ibx1 vdd 100k
+rbx3 ibx3 vdd 100k
+rbt1 ibt1 vdd 100k
+rbt3 ibt3 vdd 100k
 * integrator 1 output at rest
 Rx1p vcm x1p 1k
 Rx1n vcm x1n 1k

@@ -17,7 +17,12 @@ proc measure::read_table {path} {
         error "$path: no header of vector names"
     }
     set width [llength $names]
-    foreach name $names { set columns($name) {} }
+    # wrdata repeats the scale as a vector of its own; the first copy is kept
+    set keep {}
+    foreach name $names {
+        lappend keep [expr {![info exists columns($name)]}]
+        set columns($name) {}
+    }
     set row 1
     while {[gets $handle line] >= 0} {
         incr row
@@ -27,18 +32,20 @@ proc measure::read_table {path} {
             close $handle
             error "$path line $row: [llength $fields] fields, expected $width"
         }
-        foreach name $names value $fields {
+        foreach name $names value $fields first $keep {
             if {![string is double -strict $value]} {
                 close $handle
                 error "$path line $row: '$value' is not a number"
             }
-            lappend columns($name) $value
+            if {$first} { lappend columns($name) $value }
         }
     }
     close $handle
     if {[llength $columns([lindex $names 0])] < 2} { error "$path: fewer than two rows" }
     set table {}
-    foreach name $names { dict set table $name $columns($name) }
+    foreach name $names first $keep {
+        if {$first} { dict set table $name $columns($name) }
+    }
     return $table
 }
 
@@ -146,6 +153,22 @@ proc measure::differential {times positive negative at} {
         lappend result [expr {$p - $n}]
     }
     return $result
+}
+
+# First frequency at which a rising response reaches level, interpolated on
+# a log scale between points.
+proc measure::first_reach {frequencies values level} {
+    set previous_f ""
+    foreach f $frequencies v $values {
+        if {$v >= $level} {
+            if {$previous_f eq ""} { error "the response starts above $level" }
+            set share [expr {($level - $previous_v) / ($v - $previous_v)}]
+            return [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+        }
+        set previous_f $f
+        set previous_v $v
+    }
+    error "the response never reaches $level"
 }
 
 # CHARGE BALANCE

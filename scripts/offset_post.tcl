@@ -1,26 +1,25 @@
 # tclsh scripts/offset_post.tcl [DIR]
-# Reads offset_chopped.dat and offset_raw.dat from DIR (default $SIGNOFF_DIR)
-# and prints the input-referred offset of integrator 1 over 32 cycles.
+# Reads offset.dat from DIR (default $SIGNOFF_DIR) and prints the
+# input-referred offset of integrator 1 over the 32 chopped cycles, and the
+# raw offset over the 16 cycles after chopping stops.
 source [file join [file dirname [info script]] measure.tcl]
 
-set cycles 32
+set chopped_cycles 32
+set raw_cycles 16
 set a1 0.25
 set settle 1e-9
 
-proc offset_of {path} {
-    global cycles a1 settle
-    set table [measure::read_table $path]
-    set time [measure::column $table time]
-    set level [expr {[measure::worst [measure::column $table *p2d*] max] / 2.0}]
-    lassign [measure::cycle_times $time [measure::column $table *p2d*] [measure::column $table *int_reset*] \
-                 $level $settle [expr {$cycles + 1}]] release starts
-    set x1 [measure::differential $time [measure::column $table *x1p*] [measure::column $table *x1n*] $starts]
-    return [measure::offset $x1 $a1]
-}
-
 proc main {directory} {
-    set chopped [offset_of [file join $directory offset_chopped.dat]]
-    set raw [offset_of [file join $directory offset_raw.dat]]
+    global chopped_cycles raw_cycles a1 settle
+    set table [measure::read_table [file join $directory offset.dat]]
+    set time [measure::column $table time]
+    set p2d [measure::column $table *p2d*]
+    set level [expr {[measure::worst $p2d max] / 2.0}]
+    set count [expr {$chopped_cycles + $raw_cycles + 1}]
+    lassign [measure::cycle_times $time $p2d [measure::column $table *int_reset*] $level $settle $count] release starts
+    set x1 [measure::differential $time [measure::column $table *x1p*] [measure::column $table *x1n*] $starts]
+    set chopped [measure::offset [lrange $x1 0 $chopped_cycles] $a1]
+    set raw [measure::offset [lrange $x1 $chopped_cycles end] $a1]
     puts [format "offset_uv = %.2f" [expr {$chopped * 1e6}]]
     puts [format "raw_offset_uv = %.2f" [expr {$raw * 1e6}]]
 }

@@ -146,14 +146,56 @@ for {set k 0} {$k <= 800} {incr k} {
 }
 set ktc [expr {sqrt($boltzmann * $kelvin / $capacitance)}]
 check "noise of RC equals kT/C" {expr {[measure::integrate_noise $frequencies $densities 1e10] / $ktc}} 1.0 0.05
+# The same through ngspice: .noise of a 10 kohm resistor into 1 pF at 27 C,
+# written and read as the noise bench does.
+set rc_dir [file join $work rc]
+file mkdir $rc_dir
+write_file [file join $rc_dir rc.sp] "rc noise
+vin in 0 dc 0 ac 1
+r1 in out 10k
+c1 out 0 1p
+.options temp=27
+.control
+noise v(out) vin dec 50 1 100g 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat all
+.endc
+.end
+"
+proc rc_noise {directory} {
+    set here [pwd]
+    cd $directory
+    set status [catch {exec ngspice -b rc.sp > rc.log 2>@1} message]
+    cd $here
+    if {$status} { error "ngspice failed: $message" }
+    set table [measure::read_table [file join $directory noise.dat]]
+    return [measure::integrate_noise [measure::column $table frequency] [measure::column $table onoise_spectrum] 1e11]
+}
+check "ngspice noise of RC equals kT/C" {expr {[rc_noise $rc_dir] / sqrt($boltzmann * 300.15 / 1e-12)}} 1.0 0.05
 check "noise of a flat density" {measure::integrate_noise {0 100} {1e-6 1e-6} 100} 1e-5 1e-12
 check "noise stops at the limit" {measure::integrate_noise {0 100 200} {1e-6 1e-6 1e-6} 100} 1e-5 1e-12
 check_error "noise, limit beyond data" {measure::integrate_noise {0 100} {1e-6 1e-6} 1000} "*lies above*"
 check_error "noise, falling frequencies" {measure::integrate_noise {0 100 50} {1 1 1} 60} "*not increasing*"
 
+# A single-pole high-pass 1/(1+T) with T = fc/(jf) reaches 1/sqrt(2) at fc.
+set frequencies {}
+set responses {}
+for {set k 0} {$k <= 400} {incr k} {
+    set f [expr {10.0 ** (3.0 + $k / 50.0)}]
+    lappend frequencies $f
+    lappend responses [expr {$f / sqrt($f * $f + 4e7 * 4e7)}]
+}
+check "crossover of a one-pole loop" {expr {[measure::first_reach $frequencies $responses [expr {1 / sqrt(2.0)}]] / 4e7}} 1.0 0.01
+check_error "crossover never reached" {measure::first_reach {1 10 100} {0.1 0.2 0.3} 0.5} "*never reaches*"
+check_error "crossover, starts above" {measure::first_reach {1 10 100} {0.9 0.95 1} 0.5} "*starts above*"
+
 # TABLES
 write_file [file join $work good.dat] "time v(a) i(vdd)\n0 1 2\n1e-9 1.5 -2e-3\n"
 check "table column" {measure::column [measure::read_table [file join $work good.dat]] *a*} {1 1.5}
+write_file [file join $work repeated.dat] "frequency frequency v(a)\n1 1 2\n10 10 3\n"
+check "table keeps the first of a repeated column" {measure::column [measure::read_table [file join $work repeated.dat]] frequency} {1 10}
 check_error "table, missing file" {measure::read_table [file join $work none.dat]} "cannot read*"
 write_file [file join $work garbled.dat] "time v(a)\n0 1\n1e-9 abc\n"
 check_error "table, garbled number" {measure::read_table [file join $work garbled.dat]} "*'abc' is not a number"
@@ -210,6 +252,44 @@ check_error "post script, missing data" {exec tclsh $post [file join $work empty
 file mkdir [file join $work cut]
 synthetic_run [file join $work cut modulator.dat] 0.25 150
 check_error "post script, run cut short" {exec tclsh $post [file join $work cut]} "*need 201*"
+
+# OFFSET POST SCRIPT
+# A synthetic offset run: leaky integrator at A = 562 with -300 uV over the
+# 32 chopped cycles and +800 uV over the 16 cycles after chopping stops.
+proc synthetic_offset {path chopped raw} {
+    set period 195.3125e-9
+    set vdd 1.8
+    set a1 0.25
+    set x1 0.0
+    set rows [list "time v(x1p) v(x1n) v(p2d) v(int_reset)"]
+    set release [expr {2.0 * $period + 1e-9}]
+    set pattern {1 -1 -1 1}
+    for {set n 0} {$n < 54} {incr n} {
+        set start [expr {$n * $period}]
+        set counted [expr {$n - 2}]
+        set offset [expr {$counted < 32 ? $chopped : $raw}]
+        set dac [expr {$counted < 0 ? 0 : [lindex $pattern [expr {$counted % 4}]]}]
+        set next [expr {$counted < 0 ? 0.0 : (1.0 - $a1 / 562.0) * $x1 + $a1 * ($dac + $offset)}]
+        foreach {at x p2d} [list 1e-10 $x1 0 [expr {0.5 * $period - 2e-9}] $x1 0 \
+                                [expr {0.5 * $period}] $x1 $vdd [expr {0.9 * $period}] $next $vdd \
+                                [expr {$period - 2e-9}] $next 0] {
+            set t [expr {$start + $at}]
+            lappend rows [format "%.6e %.9f %.9f %.3f %.3f" $t [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}] $p2d \
+                              [expr {$t < $release ? $vdd : 0.0}]]
+        }
+        set x1 $next
+    }
+    write_file $path "[join $rows \n]\n"
+}
+set offset_post [file join $root scripts offset_post.tcl]
+file mkdir [file join $work offset]
+synthetic_offset [file join $work offset offset.dat] -300e-6 800e-6
+set output ""
+check "offset post script runs" {set output [exec tclsh $offset_post [file join $work offset]]; string length $output} 1 1e9
+check "offset post script, chopped -300 uV reads 300 uV" {figure $output offset_uv} 300.0 15.0
+check "offset post script, raw +800 uV" {figure $output raw_offset_uv} 800.0 40.0
+file mkdir [file join $work offset_empty]
+check_error "offset post script, missing data" {exec tclsh $offset_post [file join $work offset_empty]} "*cannot read*"
 
 # RESULT
 foreach failure $failures { puts "FAIL $failure" }

@@ -1,0 +1,189 @@
+# tclsh scripts/noise.tcl   (a command bench of signoff, run from the project root)
+# Noise estimate of the first integrator: OTA1's thermal noise from .noise in
+# its phi2 network, integrated to ten times the loop bandwidth and divided by
+# OSR, plus kT/C of Cs1 for both phases and both sides.
+source [file join [file dirname [info script]] measure.tcl]
+
+set osr 128
+set boltzmann 1.380649e-23
+
+proc need_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
+    return $env($name)
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc read_file {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Cs1 capacitor lines of the positive side, as the netlist draws them.
+proc cs1_lines {text} {
+    set lines [regexp -all -inline -line {^XCs_p\S*\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1.*$} $text]
+    if {[llength $lines] == 0} { error "no Cs1 capacitors (XCs_p*) in integrator1" }
+    return $lines
+}
+
+proc deck {header netlist root vdd} {
+    set cells [read_file $netlist]
+    set includes [list ".include $header" ".include $netlist" ".include $root/spice/integrator1.spice" \
+                      ".include $root/spice/biasgen.spice"]
+    if {![regexp -line {^\.subckt bootswitch } $cells]} { lappend includes ".include $root/spice/bootswitch.spice" }
+
+    set probe {}
+    set index 0
+    foreach line [cs1_lines [read_file $root/spice/integrator1.spice]] {
+        lassign $line name
+        lappend probe "X${name}_probe cs_top 0 [lrange $line 3 end]"
+        incr index
+    }
+
+    return [subst {kerchop noise of OTA1 in its phi2 network
+[join $includes \n]
+
+vdd vdd 0 $vdd
+vcm vcm 0 [expr {$vdd / 2}]
+vrp vrefp 0 dc [expr {$vdd / 2 + 0.5}] ac 0.5
+vrn vrefn 0 dc [expr {$vdd / 2 - 0.5}] ac 0.5 180
+xbias ib_ota1 ib_ota2 ib_cmp vcmi vdd 0 biasgen
+rb2 ib_ota2 vdd 100k
+rb3 ib_cmp vdd 100k
+
+* PHI2 STATE
+* Static phase levels: phi2 and its delayed copy high, y = 1 so Cs1 sits on
+* the references, chopper straight, reset off.
+vp1 p1 0 0
+vp1b p1_b 0 $vdd
+vp2 p2 0 $vdd
+vp2b p2_b 0 0
+vdy dy 0 $vdd
+vdyb dy_b 0 0
+vdyn dyn 0 0
+vdynb dyn_b 0 $vdd
+vcha cha 0 $vdd
+vchab cha_b 0 0
+vchb chb 0 0
+vchbb chb_b 0 $vdd
+vrst rst 0 0
+vrstb rst_b 0 $vdd
+xint1 vcm vcm x1p x1n vrefp vrefn vcm vcmi ib_ota1 p1 p1_b p1 p1_b p2 p2_b p2 p2_b
++ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd 0 integrator1
+
+* DC FIXTURES
+* The summing nodes, the CMFB control node and the bootstrap capacitors of
+* the closed CMFB switches only see capacitors, so the operating point takes
+* their steady-state levels through 1 Gohm, which is open above a few Hz.
+rsp xint1.s_p vcmi 1e9
+rsn xint1.s_n vcmi 1e9
+rct xint1.xota.ctl ctlset 1e9
+ect ctlset 0 vol='v(ib_ota1) + (v(x1p) + v(x1n))/2 - v(vcm)'
+rbp xint1.xota.xcmfb.xsw_op.top bop 1e9
+ebp bop 0 vol='v(vdd) + v(x1p)'
+rbn xint1.xota.xcmfb.xsw_on.top bon 1e9
+ebn bon 0 vol='v(vdd) + v(x1n)'
+
+* CI1 SENSE
+* The state that phi2 leaves in the loop is the charge on Ci1, so the noise
+* is taken across Ci1, (x1p - s_p) - (x1n - s_n), through noiseless
+* controlled sources of the bench.
+esense_p ci_p 0 x1p xint1.s_p 1
+esense_n ci_diff ci_p xint1.s_n x1n 1
+
+* CS1 PROBE
+* A copy of one side of Cs1 on its own source gives its capacitance at this
+* corner.
+vprobe cs_top 0 dc 0 ac 1
+[join $probe \n]
+
+.control
+ac dec 50 1 10g
+set wr_singlescale
+set wr_vecnames
+let gain = mag(v(ci_diff))
+let error = mag(v(xint1.s_p) - v(xint1.s_n))
+let cs1 = mag(i(vprobe)) / (2 * pi * frequency)
+wrdata gain.dat gain error cs1
+noise v(ci_diff) vrp dec 20 1 10g 1
+setplot noise1
+wrdata noise.dat all
+.endc
+.end
+}]
+}
+
+proc main {} {
+    global osr boltzmann
+    set root [pwd]
+    set directory [need_env SIGNOFF_DIR]
+    set vdd [need_env SIGNOFF_VDD]
+    set temp [need_env SIGNOFF_TEMP]
+    write_file [file join $directory noise.sp] \
+        [deck [need_env SIGNOFF_HEADER] [need_env SIGNOFF_NETLIST] $root $vdd]
+
+    cd $directory
+    if {[catch {exec ngspice -b noise.sp > noise.log 2>@1} message]} {
+        error "ngspice failed, see [file join $directory noise.log]: $message"
+    }
+
+    # GAIN AND LOOP CROSSOVER
+    # The summing-node error is the feedthrough of Cs1 times 1/(1+T), so it
+    # reaches 1/sqrt(2) of its high-frequency plateau where |T| is near 1.
+    set table [measure::read_table gain.dat]
+    set frequency [measure::column $table frequency]
+    set dc_gain [lindex [measure::column $table gain] 0]
+    set error [measure::column $table error]
+    set plateau [measure::worst $error max]
+    set bandwidth [measure::first_reach $frequency $error [expr {$plateau / sqrt(2.0)}]]
+
+    # OTA THERMAL NOISE
+    # Every noise term of a device inside OTA1 but its flicker term.
+    set table [measure::read_table noise.dat]
+    set frequency [measure::column $table frequency]
+    set terms 0
+    set power [lrepeat [llength $frequency] 0.0]
+    dict for {name values} $table {
+        if {![string match "onoise*xota*" $name]} { continue }
+        set term [regexp {\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$} $name -> kind]
+        set resistor [regexp {_(thermal|1overf)$} $name -> resistor_kind]
+        if {$term && $kind ne "1overf"} {
+        } elseif {$resistor && $resistor_kind eq "thermal"} {
+        } else {
+            continue
+        }
+        incr terms
+        set power [lmap p $power v $values {expr {$p + $v * $v}}]
+    }
+    if {$terms == 0} { error "no noise terms of OTA1 devices in noise.dat" }
+    set density [lmap p $power {expr {sqrt($p)}}]
+    set output_rms [measure::integrate_noise $frequency $density [expr {10.0 * $bandwidth}]]
+    set ota [expr {$output_rms / $dc_gain / sqrt($osr)}]
+
+    # KT/C
+    set cs1 [lindex [measure::column [measure::read_table gain.dat] cs1] 0]
+    if {$cs1 <= 0} { error "Cs1 reads $cs1 F" }
+    set kelvin [expr {$temp + 273.15}]
+    set ktc [expr {sqrt(4.0 * $boltzmann * $kelvin / ($osr * $cs1))}]
+
+    puts [format "noise_uvrms = %.3f" [expr {sqrt($ota * $ota + $ktc * $ktc) * 1e6}]]
+    puts [format "ota_noise_uvrms = %.3f" [expr {$ota * 1e6}]]
+    puts [format "ktc_noise_uvrms = %.3f" [expr {$ktc * 1e6}]]
+    puts [format "cs1_pf = %.4f" [expr {$cs1 * 1e12}]]
+    puts [format "loop_bandwidth_mhz = %.2f" [expr {$bandwidth / 1e6}]]
+    puts [format "phi2_gain = %.4f" $dc_gain]
+    puts [format "ota_noise_terms = %d" $terms]
+}
+
+if {[catch {main} message]} {
+    puts stderr "noise: $message"
+    exit 1
+}

@@ -87,4 +87,4 @@ The bench uses a 50 ps transient step. With 20 ps, ngspice stopped at the clk fa
 | bootswitch, 2 pF, whole range | 958 ohm | 1.92 ns | 909 ohm | 1.82 ns |
 | bootswitch, 0.5 pF, whole range | 958 ohm | 0.48 ns | 909 ohm | 0.45 ns |
 
-At ss_cold the transmission gate has a dead band around vcm (28 kohm at 0.80 V, 325 kohm at 0.90 V). The lvt NMOS alone is already 3.4 kohm at 0.80 V, and the PMOS alone is 420 kohm at 0.90 V. A CMFB switch that sits at vcm must therefore be a `bootswitch`, or the level it switches must be moved below about 0.6 V or above about 1.3 V.
+At ss_cold the transmission gate has a dead band around vcm (28 kohm at 0.80 V, 325 kohm at 0.90 V). The lvt NMOS alone is already 3.4 kohm at 0.80 V, and the PMOS alone is 420 kohm at 0.90 V. A CMFB switch that sits at vcm must therefore be a `bootswitch`, or the level it switches must be moved below about 0.6 V or above about 1.3 V. The design now has no transmission gate: the CMFB switches at vcm and at the outputs, the x1 and x2 reset shorts and the bottom-plate shorts of integrator 2 are all `bootswitch` cells. The transmission-gate row stays in the sweep to show why.
