@@ -79,7 +79,11 @@ XCl_n2 x1n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * Ci1 holds the same charge on both sides and x1 starts near zero.
 XMrst_p s_p rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.45 V, slow duty
 XMrst_n s_n rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrst_x x1p x1n rst rst_b vdd vss bootswitch
+* The output short is a transmission gate, because a bootstrapped switch held
+* on from power-up never charges its bootstrap capacitor. x1 sits at vcm
+* here, below the band where a transmission gate stops at ss_cold.
+XMrst_xn x1p rst x1n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.4 kohm at 0.81 V, ss_cold
+XMrst_xp x1p rst_b x1n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the short above 1 V at tt and ff
 
 * OTA
 * The positive summing node drives the inverting input, so x1p follows inp.

@@ -58,7 +58,9 @@ XCl_n2 x2n vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * RESET
 XMrst_p s_p rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.45 V, slow duty
 XMrst_n s_n rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrst_x x2p x2n rst rst_b vdd vss bootswitch
+* transmission gate, as in integrator 1
+XMrst_xn x2p rst x2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 3.4 kohm at 0.81 V, ss_cold
+XMrst_xp x2p rst_b x2n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OTA
 Xota s_n s_p x2p x2n vcm ibias p1 p1_b p2 p2_b vdd vss ota2
