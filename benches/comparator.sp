@@ -32,11 +32,8 @@ Cwy y 0 15f $ wire load estimate
 Cwyb y_b 0 15f $ wire load estimate
 
 .control
-save vdd strobe y y_b inp inn sp sn i(vdd) @m.xcmp.xmc.msky130_fd_pr__nfet_01v8[id] xcmp.clk xcmp.la xcmp.lb xcmp.da xcmp.db xcmp.ls xcmp.sa xcmp.sr xcmp.pa_p xcmp.pa_n xcmp.tail
+save vdd strobe y y_b inp inn sp sn i(vdd)
 tran 0.05n 2840n
-wrdata /tmp/cmpdbg.txt v(strobe) v(xcmp.clk) v(xcmp.la) v(xcmp.lb) v(xcmp.da) v(xcmp.db) v(xcmp.ls) v(xcmp.sa) v(xcmp.sr) v(y) v(y_b) v(xcmp.pa_p) v(xcmp.pa_n)
-let idpk = vecmax(@m.xcmp.xmc.msky130_fd_pr__nfet_01v8[id])*1e6
-echo "idpk = $&idpk"
 
 * The cycles are read from a 50 ps grid, so an index stands for a time.
 linearize vdd strobe y y_b inp inn sp sn vdd#branch
@@ -90,8 +87,6 @@ while k < 14
     let delay = d
   end
   let dk = vecmax(abs(dkick[ka,kb]))
-  let dkus = dk*1e6
-  echo "cyc $&k dk $&dkus"
   let ck = vecmax(abs(ckick[ka,kb]))
   if dk > kd
     let kd = dk

@@ -8,7 +8,7 @@ XMt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 XMt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PREAMP
-XMi1 pa_n inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, tail near 0.1 V at vcm 0.81 V
+XMi1 pa_n inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, tail 0.14 V at ss_cold with vcm 0.81 V
 XMi2 pa_p inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRl1 vdd pa_n vss sky130_fd_pr__res_high_po_0p35 l=59.3 $ 60 k, gain 6, latch input at vdd - 0.3 V
 XRl2 vdd pa_p vss sky130_fd_pr__res_high_po_0p35 l=59.3
@@ -21,7 +21,10 @@ XMsp2 clk sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * STRONGARM LATCH
 * la falls when pa_p is higher, that is when inp is above inn.
-XMc ls clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tail is kept weak so that the input pair integrates on da and db before
+* the cross pair conducts. A short tail emptied them in about 0.1 ns, and at
+* ss_cold the coupling through the cross-pair gates then reversed small inputs.
+XMc ls clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 31 to 63 uA peak, da and db integrate for 0.2 ns
 XMl1 da pa_p ls vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl2 db pa_n ls vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMxn1 la lb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the input pair, less load on la

@@ -25,9 +25,9 @@ Sizing notes:
 
 ## Comparator
 
-An NMOS pair (W/L 20/1, 5 uA a side, weak inversion) with 60 kohm high_po loads drives a StrongARM latch. Its gain is about 6 and its outputs sit 0.3 V below vdd, where the latch pair has ample overdrive. At tt the tail node is at 0.27 V, and it should stay near 0.1 V at ss_cold, where vcm is 0.81 V. The 5 uA from ib_cmp enters a pfet diode (W/L 7/1, the ota1 density), is mirrored into an NMOS diode and copied twice into the tail.
+An NMOS pair (W/L 20/1, 5 uA a side, weak inversion) with 60 kohm high_po loads drives a StrongARM latch. Its gain is about 6 and its outputs sit 0.3 V below vdd, where the latch pair has ample overdrive. The tail node is at 0.27 V at tt and 0.14 V at ss_cold, where vcm is 0.81 V. The 5 uA from ib_cmp enters a pfet diode (W/L 7/1, the ota1 density), is mirrored into an NMOS diode and copied twice into the tail.
 
-The StrongARM evaluates while strobe is high and precharges while it is low. A two-inverter buffer drives its clock, so the latch presents one small gate to the p1 bus. Its outputs drive a NOR set-reset latch through one inverter each. Both latch outputs are high during precharge, so y and y_b hold the last decision for the rest of the period. y is 1 when inp is above inn.
+The StrongARM evaluates while strobe is high and precharges while it is low. Its tail device is deliberately weak (W/L 0.5/1, 31 to 63 uA peak over the corners), so the input pair integrates on da and db for about 0.2 ns before the cross pair conducts. A two-inverter buffer drives its clock, so the latch presents one small gate to the p1 bus. Its outputs drive a NOR set-reset latch through one inverter each. Both latch outputs are high during precharge, so y and y_b hold the last decision for the rest of the period. y is 1 when inp is above inn.
 
 | Port | Direction | Function |
 | --- | --- | --- |
@@ -54,20 +54,25 @@ The bias bench (`signoff sim signoff/kerchop.toml bias --corner tt`) loads each 
 
 idd_ua includes the 35.3 uA that flows through the block diodes. The generator itself draws 39.8 uA (72 uW), and 135 uW with the output branches, against 150 uW. With Ms disconnected, runs (a) and (c) stay at zero current (ratio below 1e-5), so the bench does catch a missing start-up.
 
-The comparator bench (`signoff sim signoff/kerchop.toml comparator --corner tt`) feeds each input from vcm through 10 kohm with 0.5 pF to ground. Fourteen cycles alternate in sign at 1, 0.5, 0.25 and 0.1 mV, with two 100 mV cycles, each followed by 0.1 mV of the other sign. The strobe comes through 1 kohm with 0.2 ns edges, and y and y_b carry 20 fF plus 15 fF of wire.
+## Comparator results
 
-| Figure | Value |
-| --- | --- |
-| decisions_wrong | 0 |
-| delay_ns | 1.0 |
-| idd_ua | 20.3 (37 uW) |
-| kick_diff_uv | 380 |
-| kick_cm_mv | 1.39 |
+The comparator bench (`signoff sim signoff/kerchop.toml comparator --corner CORNER`) feeds each input from vcm through 10 kohm with 0.5 pF to ground. Fourteen cycles alternate in sign at 1, 0.5, 0.25 and 0.1 mV, with two 100 mV cycles, each followed by 0.1 mV of the other sign. The strobe comes through 1 kohm with 0.2 ns edges, and y and y_b carry 20 fF plus 15 fF of wire. The bias source is 5 uA at every corner.
 
-The kickback figures are the largest input disturbances from 10 ns before each strobe rise to just before the next input step. The differential peak of 380 uV comes from the 100 mV cycles, where the preamp is fully switched. With small inputs it stays below 50 uV. Both are sub-nanosecond spikes that decay with the 5 ns source time constant.
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- |
+| decisions_wrong | 0 | 0 | 0 | 0 |
+| delay_ns | 1.4 | 2.1 | 2.25 | 1.15 |
+| idd_ua | 20.3 | 19.6 | 20.3 | 21.9 |
+| kick_diff_uv | 487 | 435 | 340 | 496 |
+| kick_cm_mv | 1.40 | 0.91 | 0.96 | 2.04 |
+
+At tt the comparator takes 37 uW (20.3 uA) against its 0.10 mW budget. The kickback figures are the largest input disturbances from 10 ns before each strobe rise to just before the next input step. The differential peak comes from the 100 mV cycles, where the preamp is fully switched. Both are sub-nanosecond spikes that decay with the 5 ns source time constant.
+
+Two further runs were made with a temporarily edited bench. With every input step scaled down by 100 (10 uV to 1 uV, and 1 mV for the large cycles), all four corners still gave 0 wrong decisions, with delays of 1.25 to 2.95 ns and kick_diff_uv below 42. With the bias source at 3.4 uA, which is what biasgen is expected to deliver at ss_cold, the ss_cold run gave 0 wrong decisions and 2.05 ns at 13.6 uA. We also checked that y and y_b never move before the strobe edge. The first change comes 0.5 to 0.9 ns after the source edge starts, depending on the corner.
 
 ## Problems found
 
 - The first hold latch was a NAND pair driven straight from the StrongARM outputs. Its gate load on la and lb depended on the stored state, and every decision of 1 mV or less repeated the previous one (6 of 14 wrong). One inverter on each latch output, followed by a NOR latch, made the load symmetric and removed the error.
 - In run (c) the ammeter currents settled 0.5 % away from the operating point with trapezoidal integration, and the error moved with the time step. It was ringing in the diode capacitances, not a circuit state, and the bench now uses Gear integration.
-- The circuits have only been simulated at the typical corner. The ss_cold tail voltage and output compliance above are estimates from tt.
+- At ss_cold the comparator inverted all inputs of 1 mV or less (12 of 14 wrong, delay_ns 89.9). The latch tail was W/L 2/0.15 and drew about 420 uA, so da and db fell to vss within about 0.1 ns. With the NMOS threshold raised at -40 C, the cross pair only conducted near the end of that fall. The sign was right on da and db and wrong on la and lb, which points to the fast fall of da and db coupling through the cross-pair gate capacitance onto the opposite output. The preamp, the bias and the PMOS were not at fault. The latch input carried the right 6 mV, and the cross-coupled PMOS restored the losing output within 0.3 ns. A W/L 0.5/1 tail limits the peak current to 48 uA at ss_cold, the input pair now sets the sign on da and db first, and ss_cold gives 0 wrong at 2.1 ns. At tt and ss_hot the old latch had been right, even for 1 uV inputs.
+- The bias generator has only been simulated at the typical corner. The ss_cold output compliance above is an estimate from tt.
