@@ -19,7 +19,7 @@ build/seq/chopper_seq.spice: build/seq/chopper_seq.json scripts/netlist_spice.tc
 	tclsh scripts/netlist_spice.tcl $< $(KIT_CELLS) $@
 
 # CHECKS
-test: build unit signoff pending
+test: build signoff pending unit
 
 unit:
 	tclsh tests/run.tcl

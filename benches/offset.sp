@@ -7,7 +7,9 @@ kerchop offset of the chopped integrator 1, input shorted at vcm, DAC +1 -1 -1 +
 .param tclk=10n
 * reset, 32 chopped cycles, 16 cycles with chop held, and the phi1 that
 * ends the last
-.param tchop_stop={tclk+(16+32)*period}
+* chop stops 10 ns into cycle 32, after its own edge there, so the last
+* reversal comes at the same time as every other
+.param tchop_stop={tclk+(16+32)*period+10n}
 .param tstop={tclk+64.75*period}
 
 * SUPPLY AND REFERENCES
@@ -30,7 +32,9 @@ rinn vcm_s inn 1k
 * chop toggles 2 ns after every clk edge from cycle 1 to cycle 31, as the
 * sequencer's flip-flop does at fs/2, and then stays low, so cycles 32 to 48
 * show the raw offset of the same mismatch sample. y follows +1 -1 -1 +1
-* from cycle 0, 3 ns after the edge as the comparator's latch does.
+* from cycle 0 and changes 10 ns after the edge, after p1 has risen, as the
+* comparator strobed by p1 does. At 3 ns it fell inside p2d at ss_cold and
+* glitched the DAC gates.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
 vrst rst_s 0 pwl(0 {vdd} {tclk+16*period+1n} {vdd} {tclk+16*period+1.2n} 0)
@@ -38,7 +42,7 @@ rrst rst_s int_reset 200
 vchop chop_run 0 pulse(0 {vdd} {tclk+17*period+2n} 0.2n 0.2n {period-0.2n} {2*period})
 bchop chop_s 0 v = v(chop_run) * (time < {tchop_stop} ? 1 : 0)
 rchop chop_s chop 200
-vy y_s 0 pulse(0 {vdd} {tclk+3*period+3n} 0.2n 0.2n {2*period-0.2n} {4*period})
+vy y_s 0 pulse(0 {vdd} {tclk+3*period+10n} 0.2n 0.2n {2*period-0.2n} {4*period})
 ry y_s y 200
 
 * BLOCKS

@@ -33,8 +33,10 @@ pending list.
      - Reset x1 to zero, drive +1, -1, -1, +1, load x1 with Cs2.
      - Now: offset bench at ss_cold over 20 samples; known-answer tests on
        leaky-integrator traces at A = 562 reading 0 uV and 300 uV, and a test
-       that the old pattern reads over 100 uV. Later: mismatch-off run below
-       20 uV and the inverted pattern within 20 uV.
+       that the old pattern reads over 100 uV. A run with mismatch off read
+       7.9 uV at tt (``signoff sim ... offset --corner tt --samples 0``, run
+       once, not part of CI). Later: the mismatch-off run as a check of its
+       own, and the inverted pattern within 20 uV.
    * - R3
      - Nothing reset the integrators, so both OTAs start railed and the
        headroom rows and the estimate's identity fail.
@@ -42,7 +44,9 @@ pending list.
      - int_reset from the sequencer ties the summing nodes to vcmi and shorts
        the outputs while rst_n is low and for two cycles after.
      - Now: modulator bench runs from reset at every corner with headroom over
-       the whole waveform. Later: release at a second phase; Icarus reset test.
+       the whole waveform. The reset short of x1 and x2 first never closed
+       (a bootstrapped switch held on from power-up) and is now a
+       transmission gate. Later: release at a second phase; Icarus reset test.
    * - R4
      - At ss_cold a transmission gate does not conduct from about 0.85 to
        1.05 V, where the input, vcmi and several switches sat.
@@ -87,7 +91,9 @@ pending list.
        raises phi1 only after phi2d has fallen.
      - Now: clockgen bench prints order_ns and the modulator bench prints
        dac_hold_ns at every corner, each a row of the project's own
-       configuration.
+       configuration. The offset bench, which drives y itself, first broke
+       this order at ss_cold and read up to 800 uV from the glitch; it now
+       moves y after phi1 rises.
    * - S3
      - CMFB switches on x1 and x2 carry the output swing and stop conducting
        in the ss_cold band, shifting the output common mode with the signal.

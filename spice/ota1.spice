@@ -83,8 +83,12 @@ Xsw_vp vcm refp p1 p1_b vdd vss bootswitch
 Xsw_vn vcm refn p1 p1_b vdd vss bootswitch
 XMsw_bp refbp p1 vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.4 kohm, ibias and ctl sit a PMOS vsg below vdd
 XMsw_bn refbn p1 vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsw_op outp refp p2 p2_b vdd vss bootswitch
-Xsw_on outn refn p2 p2_b vdd vss bootswitch
+* The output switches take their bootstrap bottom plate from the Cr side. That
+* plate is pulled to vss at turn-off, and a kick on the outputs would still be
+* settling when the chopper reverses 2 ns later, which leaves an offset that
+* chopping does not remove.
+Xsw_op refp outp p2 p2_b vdd vss bootswitch
+Xsw_on refn outn p2 p2_b vdd vss bootswitch
 XMsw_cp refbp p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw_cn refbn p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
