@@ -35,3 +35,9 @@ gear at reltol 1e-4.
 The same bench took 16 minutes of wall time at tt with eight other runs on
 the machine. The bench's `minutes` is set to 25, about twice the ss_cold
 time.
+
+## Whole CI run
+`bash .ci/run` on a clean clone of commit e115035, with an empty HOME, took
+9 minutes 5 seconds of wall time on 8 cores (544 s in `make test`), and
+about 50 CPU-minutes (user time 49 minutes 48 seconds). The four modulator
+runs, one a corner, set the wall time. A run with `-j 2` has not been timed.
