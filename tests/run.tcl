@@ -206,7 +206,7 @@ check_error "table, missing column" {measure::column [measure::read_table [file 
 # MODULATOR POST SCRIPT
 # A synthetic run of the ideal loop, written as the bench writes it: 10 ns
 # edges, reset released on a clk edge, 1 mA from 1.8 V.
-proc synthetic_run {path vin cycles} {
+proc synthetic_run {path vin cycles {late_y 0}} {
     lassign [ideal_modulator $vin [expr {$cycles + 4}]] bits states
     set period 195.3125e-9
     set vdd 1.8
@@ -216,6 +216,9 @@ proc synthetic_run {path vin cycles} {
         set x1 [lindex $states $n]
         set x1_next [lindex $states [expr {$n + 1}]]
         set y [expr {[lindex $bits $n] > 0 ? $vdd : 0.0}]
+        # late_y moves each new bit into the second half of phi2, inside p2d
+        set next_bit [lindex $bits [expr {min($n + 1, [llength $bits] - 1)}]]
+        set y_late [expr {$late_y ? ($next_bit > 0 ? $vdd : 0.0) : $y}]
         set start [expr {$n * $period}]
         # phi1, then phi2 moves x1 to its next state
         foreach {offset x p2d} [list 0.0 $x1 0 [expr {0.5 * $period - 2e-9}] $x1 0 \
@@ -223,8 +226,9 @@ proc synthetic_run {path vin cycles} {
                                     [expr {$period - 2e-9}] $x1_next 0] {
             set t [expr {$start + $offset + ($offset == 0.0 ? 1e-10 : 0.0)}]
             set reset [expr {$t < $release ? $vdd : 0.0}]
+            set level [expr {$offset >= 0.9 * $period ? $y_late : $y}]
             lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e" $t \
-                [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}] 0.95 0.85 $y $p2d $reset \
+                [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}] 0.95 0.85 $level $p2d $reset \
                 [expr {0.9 + $vin / 2}] [expr {0.9 - $vin / 2}] $vdd -1e-3]
         }
     }
@@ -247,6 +251,11 @@ check "post script, y holds after p2d falls" {expr {[figure $output dac_hold_ns]
 file mkdir [file join $work negative]
 synthetic_run [file join $work negative modulator.dat] -0.4 200
 check "post script, negative input" {figure [exec tclsh $post [file join $work negative]] vest_v} -0.4 1e-4
+file mkdir [file join $work late]
+synthetic_run [file join $work late modulator.dat] 0.25 200 1
+set late_output [exec tclsh $post [file join $work late]]
+check "post script, y changing inside p2d reads a negative hold" {expr {[figure $late_output dac_hold_ns] < 0}} 1
+check "post script, y changing inside p2d leaves the estimate" {figure $late_output cb_error_pct} 0.0 1e-3
 file mkdir [file join $work empty]
 check_error "post script, missing data" {exec tclsh $post [file join $work empty]} "*cannot read*"
 file mkdir [file join $work cut]

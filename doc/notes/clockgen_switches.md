@@ -69,7 +69,17 @@ Results at tt from `signoff sim signoff/kerchop.toml clockgen --corner tt`, with
 | reset_release_ns, int_reset release to rst fall | 0.24 | |
 | idd_ua, average supply current with loads | 21.2 (38 uW) | 0.25 mW budget |
 
-The tt values sit near the geometric centres of their windows, so a spread of up to 1.3 times either way across corners still meets them. Only tt has been run so far.
+The tt values sit near the geometric centres of their windows. The CI run of commit e115035 ran the bench at all four corners:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Target |
+|---|---|---|---|---|---|
+| gap_ns | 3.18 | 5.75 | 4.89 | 2.29 | 2 to 5 |
+| order_ns | 1.66 | 2.94 | 2.51 | 1.21 | > 0 (row clock_order) |
+| delay_fall_ns | 1.52 | 2.81 | 2.38 | 1.08 | 1 to 2 |
+| chop_gap_ns | 1.70 | 3.05 | 2.59 | 1.23 | 1 to 3 |
+| idd_ua | 21.2 | 19.4 | 20.0 | 33.2 | |
+
+The order holds at every corner. The RC delays still spread more than planned, so at ss_cold the gap (5.75 ns), the delayed fall (2.81 ns) and the chopper gap (3.05 ns) sit outside their design windows, and at ss_hot the delayed fall (2.38 ns) does too. None of these windows is a row, and the modulator meets its rows at every corner with them. Narrowing the spread is left for the clockgen rework.
 
 The bench uses a 50 ps transient step. With 20 ps, ngspice stopped at the clk falling breakpoint (107.65 ns) with "timestep too small" on the clock source. With 10 ps and 50 ps it ran normally.
 
