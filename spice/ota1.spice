@@ -9,22 +9,26 @@ Xcmfb outp outn ctl vcm ibias p1 p1_b p2 p2_b vdd vss ota1_cmfb
 * BIAS
 XMbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 20 uA reference, 0.7 uA/sq, L=1 so the mirrors track at low vsd
 XMpb1 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA, W kept in the same model bin as the reference
-XMnb1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sink replica at 5 uA, same model bin as the sinks
+XMnb1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sink replica at 5 uA, same model bin as the sinks
 XMnb2 vbn vcn nref vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ holds the replica drain at the fold level
 XMpb2 vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
 XMnc2 vcn vcn ncas vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode replica at 5 uA
-XMnc1 ncas vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets the fold nodes near 0.27 V
-XMnb3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
+XMnc1 ncas vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets the fold level high enough for the long sinks
+XMnb3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
 XMpc2 vcp vcp pcas vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica at 5 uA
 XMpc1 pcas vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets the top drains near vdd-0.25 V
 
 * INPUT CHOPPER
 * cha passes straight and chb crosses. The fold chopper undoes the input
 * one, so the outputs never reverse and every current source is chopped.
-XMchi1 inp cha gate1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.45 V level, 460 ohm into a 0.1 pF gate
-XMchi2 inn cha gate2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMchi3 inp chb gate2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMchi4 inn chb gate1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Keep these switches narrow. The off pair sits across the summing nodes,
+* and at ff_hot its leakage noise grows much faster than W, so a wider
+* switch adds more noise than its lower Ron removes (W = 4 doubled the OTA
+* term).
+XMchi1 inp cha gate1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.45 V level, L = 0.2 to cut the off-state leakage
+XMchi2 inn cha gate2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMchi3 inp chb gate2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMchi4 inn chb gate1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
 XMtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=246 l=1 ad=71.34 as=71.34 pd=492.6 ps=492.6 $ 168 uA, 84 uA a side for 25 V/us into 3.3 pF
@@ -32,8 +36,8 @@ XMin1 fold1 gate1 tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.2 ad=23.2 as=23.2 p
 XMin2 fold2 gate2 tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * SINKS
-XMsink1 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=214 l=1 ad=62.06 as=62.06 pd=428.6 ps=428.6 $ 175 uA, vdsat 0.09 V, L for output resistance
-XMsink2 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=214 l=1 ad=62.06 as=62.06 pd=428.6 ps=428.6
+XMsink1 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=216 l=7 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 175 uA, long L for a low gm, half the noise power of L = 1
+XMsink2 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=216 l=7 ad=62.64 as=62.64 pd=432.58 ps=432.58
 
 * FOLD CHOPPER
 XMchf1 fold1 cha srcn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 75 ohm, well below the cascode 1/gm of 600 ohm

@@ -18,14 +18,14 @@ v(outp) - v(outn) = +A (v(inp) - v(inn)) in both chopper states of ota1.
 The ibias pin is a diode-connected PFET from vdd (W/L = 28/1 in ota1, 14/1 in ota2, 0.7 uA/sq). Every PMOS current source mirrors it at the same L and density. Three 5 uA branches make the rest:
 
 - vbn for the sinks, from an NMOS replica whose drain is held at the fold level by a cascode, so the sink ratio holds at low vds.
-- vcn, from a cascode replica over a triode device, which puts the fold nodes near 0.27 V.
+- vcn, from a cascode replica over a triode device, which sets the fold level. It is near 0.27 V in ota2 and higher in ota1, whose sinks are long (see Thermal noise of ota1).
 - vcp, from the PMOS version of the same stack, which puts the top drains near vdd - 0.25 V.
 
 Mirror devices are kept at W >= 7 um. The kit's models are binned by W, and an early ota2 with 5.6 um mirrors against a 14 um reference carried 11 % more sink current than drawn, which moved the output common mode by 55 mV.
 
 ### Chopping in OTA1
 
-ota1 has three choppers. The input chopper (nfet_01v8_lvt, W = 2 um) sits between the pins and the pair gates at about 0.45 V. The fold chopper (nfet_01v8_lvt, W = 10 um, 75 ohm) sits between the sinks and the NMOS cascode sources at about 0.27 V, and undoes the input reversal. The top chopper (pfet_01v8, W = 20 um, 190 ohm) sits between the top sources and the PMOS cascode sources at about vdd - 0.27 V. The pair, the sinks and the top sources are all chopped, and the outputs never reverse. cha passes straight and chb crosses.
+ota1 has three choppers. The input chopper (nfet_01v8_lvt, W/L = 2/0.2) sits between the pins and the pair gates at about 0.45 V. The fold chopper (nfet_01v8_lvt, W = 10 um, 75 ohm) sits between the sinks and the NMOS cascode sources at the fold level, and undoes the input reversal. The top chopper (pfet_01v8, W = 20 um, 190 ohm) sits between the top sources and the PMOS cascode sources at about vdd - 0.27 V. The pair, the sinks and the top sources are all chopped, and the outputs never reverse. cha passes straight and chb crosses.
 
 ### CMFB
 
@@ -44,12 +44,12 @@ The control levels are a PMOS vsg below vdd. They are near 0.66 V at tt, lower a
 | --- | --- | --- |
 | tail | 246/1, 168 uA | 84/1, 56 uA |
 | input pair | 80/0.2, 84 uA, gm/Id 14.5 | 29.6/0.2, 28 uA, gm/Id 14.7 |
-| sinks | 214/1, 175 uA | 72.5/1, 56 uA |
+| sinks | 216/7, 175 uA | 72.5/1, 56 uA |
 | NMOS cascodes | 40/0.5, 91 uA | 14.8/0.5, 28 uA |
 | top sources, fixed + ctl | 84/1 + 42/1, 61 + 30 uA | 25.2/1 + 15.5/1, 17 + 11 uA |
 | PMOS cascodes | 80/0.5 | 29.6/0.5 |
 
-The pair uses L = 0.2 um because the sky130 PFET threshold rises steeply with L, and the tail needs headroom at 1.62 V. The pair's low intrinsic gain (about 30) is the main loss at the fold, and it still leaves 66 dB.
+The pair uses L = 0.2 um because the sky130 PFET threshold rises steeply with L, and the tail needs headroom at 1.62 V. The pair's low intrinsic gain (about 30) is the main loss at the fold, and it still leaves 68 dB in ota1 and 66 dB in ota2.
 
 The slew rate of a folded cascode is I_tail/2 over the load, as long as each top source carries more than I_tail/2, so the cascode on the starved side stays on. The phi2 load on each ota1 output is about 3.3 pF (1.1 pF of load and wire, 1.85 pF through Ci1, and the CMFB capacitors). Meeting 25 V/us needs 84 uA a side with 91 uA in the top sources, which puts ota1 at 374 uA instead of the 360 uA budget.
 
@@ -70,20 +70,65 @@ From `signoff sim signoff/kerchop.toml ota1 --corner tt` and the same for ota2.
 
 | figure | ota1 | ota2 | target |
 | --- | --- | --- | --- |
-| gain_db (phi1 / phi2) | 66.2 / 66.2 | 66.7 / 66.8 | 65 typical, 55 every corner |
-| pm_deg (phi1 / phi2) | 85.8 / 98.1 | 83.6 / 92.2 | 65 typical, 60 every corner |
-| cm_pm_deg (phi1 / phi2) | 88.8 / 89.6 | 87.1 / 87.7 | 60 |
-| fc_mhz (phi1 / phi2) | 81.8 / 47.7 | 75.0 / 27.7 | ota1 phi2 15 at ss_hot |
-| gain_db_crossed | 66.2, positive sign | | |
-| idd_ua | 373.6 (0.67 mW) | 138.1 (0.25 mW) | 360 / 139 |
-| cm_shift_mv | 1.1 | 0.3 | |
-| slew_vus | 25.3 | | 25 |
+| gain_db (phi1 / phi2) | 68.3 / 68.3 | 66.7 / 66.8 | 65 typical, 55 every corner |
+| pm_deg (phi1 / phi2) | 81.2 / 95.5 | 83.6 / 92.2 | 65 typical, 60 every corner |
+| cm_pm_deg (phi1 / phi2) | 90.8 / 90.8 | 87.1 / 87.7 | 60 |
+| fc_mhz (phi1 / phi2) | 82.5 / 48.6 | 75.0 / 27.7 | ota1 phi2 15 at ss_hot |
+| gain_db_crossed | 68.3, positive sign | | |
+| idd_ua | 375.9 (0.68 mW) | 138.1 (0.25 mW) | 360 / 139 |
+| cm_shift_mv | 2.8 | 0.3 | |
+| slew_vus | 25.9 | | 25 |
 
 The phi2 phase margin is above 90 degrees because Cs1 reaches the summing node through a switch, and the resulting zero in the feedback factor adds phase near crossover.
 
+## Thermal noise of ota1
+
+The noise row (at most 15 uVrms at every corner) was missed at ff_hot. `signoff sim signoff/kerchop.toml noise --corner ff_hot` gave 16.6 uVrms, made of 13.3 uVrms from the OTA and 9.9 uVrms of kT/C. Cs1 is fixed, so the OTA term had to come down. Summing the thermal terms of each device in that run's noise.dat gave these shares of the OTA noise power:
+
+- the sinks XMsink1/2, 58 %
+- the input chopper, 18 %, two thirds of it from the off pair (XMchi3/4)
+- the input pair, 11 %, and the top sources, 6 %
+
+The sinks carried 175 uA at W/L = 214/1 with an overdrive near 0.09 V, so their gm was about three times the pair's. We made them long instead of narrow. W stays near 214 um, so the drain area on the fold node is unchanged and the replicas keep W = 7 um at the sinks' L. The changes are:
+
+| device | before | after | reason |
+| --- | --- | --- | --- |
+| XMsink1/2 | 214/1 | 216/7 | lower gm at the same current, W trimmed for vocm = vcm at tt |
+| XMnb1, XMnb3 | 7/1 | 7/7 | replicas at the sinks' L and model bin |
+| XMnc1 | 0.5/1.6 | 0.5/2.5 | raises the fold level for the larger vdsat of the long sinks |
+| XMchi1-4 | 2/0.15 | 2/0.2 | less leakage in the off pair |
+
+Without the higher fold level, the long sinks cost phase margin and gain at ff_hot. With the sinks at L = 6, the ff_hot phase margin was 77.5 degrees with XMnc1 at L = 1.6 and 81.9 degrees at L = 2.2. Lengthening XMnc1 further lowers the gain, because the fold node is also the drain of the short pair. The fold level itself is not printed by any bench. A higher fold level narrows the low side of the output swing, and the modulator bench has not been rerun since.
+
+The input chopper cannot simply be widened. The off pair sits across the summing nodes, and its channel noise falls as 1/f in amplitude, so the estimate picks it up at the lowest frequencies. Its leakage grows much faster than W at ff_hot. With the sinks at L = 4, W = 4 took the OTA term from 11.9 to 24.9 uVrms, and W = 8 took it to 170 uVrms and moved the phi2 gain from 0.250 to 0.243. W = 2.8 at L = 0.2 was also worse than W = 2. At W/L = 2/0.2 the off pair is under 1 % of the OTA noise and the on switches are 14 %.
+
+After the change the sinks are 48 % of a smaller total at ff_hot, which is half their former noise power. The pair is 18 %, the on switches 14 % and the top sources 11 %. The phase margin drops by 3 to 6 degrees and stays above 80 degrees at every corner.
+
+From `signoff sim signoff/kerchop.toml noise --corner C`:
+
+| corner | noise_uvrms before | noise_uvrms after | ota_noise_uvrms before | ota_noise_uvrms after |
+| --- | --- | --- | --- | --- |
+| tt | 12.83 | 11.66 | 9.99 | 8.44 |
+| ss_cold | 10.61 | 9.72 | 8.25 | 7.07 |
+| ss_hot | 13.96 | 12.63 | 10.90 | 9.13 |
+| ff_hot | 16.59 | 14.27 | 13.33 | 10.29 |
+
+From `signoff sim signoff/kerchop.toml ota1 --corner C`, before / after:
+
+| corner | gain_db | pm_deg | cm_pm_deg | cm_shift_mv | slew_vus | idd_ua |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 66.2 / 68.3 | 85.8 / 81.2 | 88.9 / 90.8 | 1.3 / 2.8 | 25.50 / 25.86 | 376.8 / 375.9 |
+| ss_cold | 66.0 / 68.7 | 86.7 / 80.4 | 91.6 / 94.6 | 18.6 / 14.6 | 14.94 / 14.99 | 263.7 / 261.3 |
+| ss_hot | 64.0 / 64.5 | 87.0 / 84.0 | 89.7 / 91.3 | 14.8 / 20.0 | 23.79 / 23.81 | 403.7 / 400.8 |
+| ff_hot | 63.9 / 64.1 | 85.2 / 82.1 | 88.8 / 90.6 | 29.9 / 27.6 | 40.18 / 42.84 | 559.7 / 561.3 |
+
+`signoff sim signoff/kerchop.toml offset --corner ss_cold` gave 1.1 to 222.7 uV over the 20 samples (11.9 to 253 uV in the CI run before the change).
+
+The only figure that is worse is the supply current at ff_hot, by 1.6 uA. The sink width trades it against cm_shift_mv at ff_hot. One micron of W moves ff_hot by 2.3 uA and 3.7 mV, so W = 215 would restore the current and put cm_shift_mv at about 31 mV, over its 30 mV row.
+
 ## Open points
 
-- Only tt has been simulated. At ss_cold the pair's vsg rises, and the tail's 0.47 V of tt headroom shrinks by the 0.18 V supply drop and the threshold shift. This is the first thing to check at the corners.
+- The CI run of commit e115035 ran both OTA benches at all four corners, with every row met (gain 63.9 to 66.9 dB, phase margins 83 to 87 degrees). The slew of ota1 at ss_cold is 14.9 V/us, under the 25 V/us target, because the constant-gm bias gives only about 13.7 uA there.
 - The sink widths were trimmed so that vocm = vcm at tt. The residual current mismatch between the PMOS and NMOS mirrors moves with vdd and temperature, and it appears as an offset of the output common mode equal to the mismatch over the CMFB transconductance (about 0.34 mS in ota1, 0.12 mS in ota2).
-- The slew margin is small (25.3 V/us). The cap-high corners add load, so ss may fall slightly below 25 V/us.
+- The slew margin is small (25.9 V/us in ota1). The cap-high corners add load, so ss may fall slightly below 25 V/us.
 - ota1 is 0.02 mW over its power budget, as a consequence of the slew requirement.
