@@ -29,28 +29,30 @@ transistor-level run.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and comes
-from one run: `bash .ci/run` on a clean clone of commit e115035, which ran
+from one run: `bash .ci/run` on a clean clone of commit 6e7154e, which ran
 `signoff run signoff/kerchop.toml` whole at the four corners of the
 specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C,
 ff_hot 1.98 V 125 C). Its verdict was SIGNOFF OPEN: the design is not signed
-off, and every row that failed stands in signoff/pending.
+off, and every row that failed stands in signoff/pending. Every transistor
+row was met. The open rows are those of the model and of the sequencer's
+bench and flow, which are not built yet.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| Charge-balance error, +1/4 FS, 200 cycles, typical | at most 0.5 %FS | 0.0022 %FS | tt | met |
-| Charge-balance error, every corner | at most 0.5 %FS | 0.0044 %FS | ss_hot | met |
-| Integrator 1 headroom to either rail | at least 0.2 V | 0.314 V | ss_cold | met |
-| Integrator 2 headroom to either rail | at least 0.2 V | 0.589 V | ss_cold | met |
-| Supply power | at most 1.7 mW | 1.062 mW | tt | met |
-| OTA 1 DC gain | at least 55 dB | 63.9 dB | ff_hot | met |
+| Charge-balance error, +1/4 FS, 200 cycles, typical | at most 0.5 %FS | 0.0044 %FS | tt | met |
+| Charge-balance error, every corner | at most 0.5 %FS | 0.0093 %FS | ff_hot | met |
+| Integrator 1 headroom to either rail | at least 0.2 V | 0.300 V | ss_cold | met |
+| Integrator 2 headroom to either rail | at least 0.2 V | 0.584 V | ss_cold | met |
+| Supply power | at most 1.7 mW | 1.061 mW | tt | met |
+| OTA 1 DC gain | at least 55 dB | 64.1 dB | ff_hot | met |
 | OTA 2 DC gain | at least 55 dB | 64.4 dB | ff_hot | met |
-| OTA 1 phase margin, worse phase state | at least 60 deg | 85.2 deg | ff_hot | met |
+| OTA 1 phase margin, worse phase state | at least 60 deg | 80.4 deg | ss_cold | met |
 | OTA 2 phase margin, worse phase state | at least 60 deg | 83.2 deg | ff_hot | met |
-| OTA 1 CMFB phase margin | at least 60 deg | 88.8 deg | ff_hot | met |
+| OTA 1 CMFB phase margin | at least 60 deg | 90.6 deg | ff_hot | met |
 | OTA 2 CMFB phase margin | at least 60 deg | 87.1 deg | tt | met |
 | Bias start-up ratio, worst of three start-ups | 0.9 to 1.1 | 0.99998 | tt | met |
-| Offset of the chopped integrator 1, 20 mismatch samples | at most 500 uV | 253 uV | ss_cold | met |
-| Noise estimate, OTA 1 thermal plus kT/C, 20 kHz | at most 15 uVrms | 16.6 uVrms | ff_hot | missed |
+| Offset of the chopped integrator 1, 20 mismatch samples | at most 500 uV | 223 uV | ss_cold | met |
+| Noise estimate, OTA 1 thermal plus kT/C, 20 kHz | at most 15 uVrms | 14.3 uVrms | ff_hot | met |
 | Model peak SNDR | at least 80 dB | | | model not built |
 | Model dynamic range (stretch) | at least 86 dB | | | model not built |
 | Model against transistors | at most 0.2 %FS | | | model not built |
@@ -62,8 +64,8 @@ block functions:
 | Row | Limit | Worst | At |
 |---|---|---|---|
 | phi1 rises after phi2d falls (clockgen) | at least 0 ns | 1.21 ns | ff_hot |
-| y changes after phi2d falls (modulator) | at least 0 ns | 1.30 ns | tt |
-| OTA 1 output common-mode shift, outputs 0.25 V a side | at most 30 mV | 29.9 mV | ff_hot |
+| y changes after phi2d falls (modulator) | at least 0 ns | 1.40 ns | tt |
+| OTA 1 output common-mode shift, outputs 0.25 V a side | at most 30 mV | 27.6 mV | ff_hot |
 | OTA 2 output common-mode shift, outputs 0.25 V a side | at most 30 mV | 24.5 mV | ff_hot |
 | Wrong comparator decisions, inputs down to 1 mV | 0 | 0 | every corner |
 | Comparator strobe to settled y | at most 20 ns | 2.25 ns | ss_hot |
@@ -72,9 +74,9 @@ The noise figure is an estimate, because ngspice has no periodic noise
 analysis: OTA 1's thermal noise from .noise in its phi2 network, taken across
 Ci1 and integrated to ten times the loop crossover, divided by OSR, plus
 4kT/(OSR Cs1) with Cs1 measured at the corner. At ff_hot the OTA term is
-13.3 uVrms, 59 % of it from the NMOS sinks of OTA 1.
+10.3 uVrms and the kT/C term 9.9 uVrms.
 
-The CI run took 9 minutes of wall time and about 50 CPU-minutes on 8 cores.
+The CI run took 8 minutes of wall time and about 49 CPU-minutes on 8 cores.
 
 ## Use
 

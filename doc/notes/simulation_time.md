@@ -37,7 +37,12 @@ the machine. The bench's `minutes` is set to 25, about twice the ss_cold
 time.
 
 ## Whole CI run
-`bash .ci/run` on a clean clone of commit e115035, with an empty HOME, took
-9 minutes 5 seconds of wall time on 8 cores (544 s in `make test`), and
-about 50 CPU-minutes (user time 49 minutes 48 seconds). The four modulator
-runs, one a corner, set the wall time. A run with `-j 2` has not been timed.
+`bash .ci/run` on a clean clone, with an empty HOME, on 8 cores:
+
+| Commit | Wall time | In `make test` | CPU time (user) |
+|---|---|---|---|
+| e115035 | 9 min 5 s | 544 s | 49 min 48 s |
+| 6e7154e | 8 min 7 s | 487 s | 49 min 13 s |
+
+The four modulator runs, one a corner, set the wall time. A run with `-j 2`
+has not been timed.
