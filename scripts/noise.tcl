@@ -41,11 +41,9 @@ proc deck {header netlist root vdd} {
     if {![regexp -line {^\.subckt bootswitch } $cells]} { lappend includes ".include $root/spice/bootswitch.spice" }
 
     set probe {}
-    set index 0
     foreach line [cs1_lines [read_file $root/spice/integrator1.spice]] {
         lassign $line name
         lappend probe "X${name}_probe cs_top 0 [lrange $line 3 end]"
-        incr index
     }
 
     return [subst {kerchop noise of OTA1 in its phi2 network
@@ -138,10 +136,10 @@ proc main {} {
     # GAIN AND LOOP CROSSOVER
     # The summing-node error is the feedthrough of Cs1 times 1/(1+T), so it
     # reaches 1/sqrt(2) of its high-frequency plateau where |T| is near 1.
-    set table [measure::read_table gain.dat]
-    set frequency [measure::column $table frequency]
-    set dc_gain [lindex [measure::column $table gain] 0]
-    set error [measure::column $table error]
+    set response [measure::read_table gain.dat]
+    set frequency [measure::column $response frequency]
+    set dc_gain [lindex [measure::column $response gain] 0]
+    set error [measure::column $response error]
     set plateau [measure::worst $error max]
     set bandwidth [measure::first_reach $frequency $error [expr {$plateau / sqrt(2.0)}]]
 
@@ -169,7 +167,7 @@ proc main {} {
     set ota [expr {$output_rms / $dc_gain / sqrt($osr)}]
 
     # KT/C
-    set cs1 [lindex [measure::column [measure::read_table gain.dat] cs1] 0]
+    set cs1 [lindex [measure::column $response cs1] 0]
     if {$cs1 <= 0} { error "Cs1 reads $cs1 F" }
     set kelvin [expr {$temp + 273.15}]
     set ktc [expr {sqrt(4.0 * $boltzmann * $kelvin / ($osr * $cs1))}]
