@@ -4,6 +4,21 @@
 
 namespace eval measure {}
 
+# FILES
+proc measure::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc measure::read_file {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # TABLES
 # Reads a whitespace table written by ngspice's wrdata with wr_singlescale and
 # wr_vecnames: one header line of names, then rows of numbers.

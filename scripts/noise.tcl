@@ -13,20 +13,6 @@ proc need_env {name} {
     return $env($name)
 }
 
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc read_file {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Cs1 capacitor lines of the positive side, as the netlist draws them.
 proc cs1_lines {text} {
     set lines [regexp -all -inline -line {^XCs_p\S*\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1.*$} $text]
@@ -35,13 +21,13 @@ proc cs1_lines {text} {
 }
 
 proc deck {header netlist root vdd} {
-    set cells [read_file $netlist]
+    set cells [measure::read_file $netlist]
     set includes [list ".include $header" ".include $netlist" ".include $root/spice/integrator1.spice" \
                       ".include $root/spice/biasgen.spice"]
     if {![regexp -line {^\.subckt bootswitch } $cells]} { lappend includes ".include $root/spice/bootswitch.spice" }
 
     set probe {}
-    foreach line [cs1_lines [read_file $root/spice/integrator1.spice]] {
+    foreach line [cs1_lines [measure::read_file $root/spice/integrator1.spice]] {
         lassign $line name
         lappend probe "X${name}_probe cs_top 0 [lrange $line 3 end]"
     }
@@ -125,7 +111,7 @@ proc main {} {
     set directory [need_env SIGNOFF_DIR]
     set vdd [need_env SIGNOFF_VDD]
     set temp [need_env SIGNOFF_TEMP]
-    write_file [file join $directory noise.sp] \
+    measure::write_file [file join $directory noise.sp] \
         [deck [need_env SIGNOFF_HEADER] [need_env SIGNOFF_NETLIST] $root $vdd]
 
     cd $directory
@@ -151,13 +137,9 @@ proc main {} {
     set power [lrepeat [llength $frequency] 0.0]
     dict for {name values} $table {
         if {![string match "onoise*xota*" $name]} { continue }
-        set term [regexp {\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$} $name -> kind]
-        set resistor [regexp {_(thermal|1overf)$} $name -> resistor_kind]
-        if {$term && $kind ne "1overf"} {
-        } elseif {$resistor && $resistor_kind eq "thermal"} {
-        } else {
-            continue
-        }
+        set device_thermal [regexp {\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$} $name]
+        set resistor_thermal [regexp {_thermal$} $name]
+        if {!$device_thermal && !$resistor_thermal} { continue }
         incr terms
         set power [lmap p $power v $values {expr {$p + $v * $v}}]
     }

@@ -46,11 +46,7 @@ set work [file join $root build tests]
 file delete -force $work
 file mkdir $work
 
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+interp alias {} write_file {} measure::write_file
 
 # IDEAL MODULATOR
 # Second-order Boser-Wooley loop with a1 = b1 = 1/4, a2 = 1/2, b2 = 1/4.
