@@ -29,7 +29,7 @@ transistor-level run.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and comes
-from one run: `bash .ci/run` on a clean clone of commit 8b50c36, which ran
+from one run: `bash .ci/run` on a clean clone of commit 18219bd, which ran
 `signoff run signoff/kerchop.toml` whole at the four corners of the
 specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C,
 ff_hot 1.98 V 125 C). Its verdict was SIGNOFF OPEN: the design is not signed
@@ -76,7 +76,7 @@ Ci1 and integrated to ten times the loop crossover, divided by OSR, plus
 4kT/(OSR Cs1) with Cs1 measured at the corner. At ff_hot the OTA term is
 10.3 uVrms and the kT/C term 9.9 uVrms.
 
-The CI run took 10 minutes of wall time and about 59 CPU-minutes on 8 cores.
+The CI run took 8 minutes of wall time and about 49 CPU-minutes on 8 cores.
 
 ## Use
 

@@ -128,7 +128,7 @@ The only figure that is worse is the supply current at ff_hot, by 1.6 uA. The si
 
 ## Open points
 
-- The CI runs of commits 6e7154e and 8b50c36 ran both OTA benches at all four corners, with every row met (gain 64.1 to 68.7 dB, phase margins 80.4 to 88.5 degrees, CMFB phase margins 87.1 to 94.6 degrees). The slew of ota1 at ss_cold is 15.0 V/us, under the 25 V/us target, because the constant-gm bias gives only about 13.7 uA there.
+- The CI runs of commits 6e7154e, 8b50c36 and 18219bd ran both OTA benches at all four corners, with every row met (gain 64.1 to 68.7 dB, phase margins 80.4 to 88.5 degrees, CMFB phase margins 87.1 to 94.6 degrees). The slew of ota1 at ss_cold is 15.0 V/us, under the 25 V/us target, because the constant-gm bias gives only about 13.7 uA there.
 - The sink widths were trimmed so that vocm = vcm at tt. The residual current mismatch between the PMOS and NMOS mirrors moves with vdd and temperature, and it appears as an offset of the output common mode equal to the mismatch over the CMFB transconductance (about 0.34 mS in ota1, 0.12 mS in ota2).
 - The slew margin is small (25.9 V/us in ota1). The cap-high corners add load, so ss may fall slightly below 25 V/us.
 - ota1 is 0.02 mW over its power budget, as a consequence of the slew requirement.

@@ -44,6 +44,7 @@ time.
 | e115035 | 9 min 5 s | 544 s | 49 min 48 s |
 | 6e7154e | 8 min 7 s | 487 s | 49 min 13 s |
 | 8b50c36 | 9 min 52 s | 591 s | 58 min 38 s |
+| 18219bd | 7 min 54 s | 474 s | 48 min 44 s |
 
 The four modulator runs, one a corner, set the wall time. A run with `-j 2`
 has not been timed.
