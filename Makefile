@@ -5,12 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build test unit signoff pending typical ron-sweep clean
+.PHONY: all build test unit signoff pending typical ron-sweep crossings clean
 
 all: build
 
 # SEQUENCER
-build: build/seq/chopper_seq.spice
+build: build/seq/chopper_seq.spice build/layout/integrator1.gds
 
 build/seq/chopper_seq.json: rtl/chopper_seq.sv flow/synth.tcl
 	yosys -q -c flow/synth.tcl
@@ -43,5 +43,35 @@ ron-sweep:
 	tclsh scripts/ron_sweep.tcl tt
 	tclsh scripts/ron_sweep.tcl ss_cold
 
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of sweeps/crossed.toml, outside
+# CI. Run with -j to use the cores; the logs stay in build/crossed.
+CROSSED_CORNERS := ss_cold_passives_low ff_hot_low_supply ff_cold_high_supply ss_hot_high_supply tt_hot_low_supply
+CROSSED_BENCHES := ota1 ota2 bias comparator clockgen noise
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).log))
+
+crossings: $(CROSSED_LOGS)
+	@grep -h '^row ' $^
+
+build/crossed/%.log: build/seq/chopper_seq.spice
+	@mkdir -p $(@D)
+	signoff sim sweeps/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossed/$* > $@ 2>&1 || { cat $@; exit 1; }
+
 clean:
 	rm -rf build
+
+# LAYOUT
+# Magic draws integrator1 with its ota1 and bootswitch cells. The picture is
+# rendered by the klayout module of $(PYTHON_EXE).
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/integrator1.gds
+
+build/layout/integrator1.gds: $(filter-out layout/plot.tcl,$(wildcard layout/*.tcl))
+	$(MAGIC) layout/integrator1.tcl
+
+layout-png: build/layout/integrator1.gds
+	tclsh layout/plot.tcl

@@ -48,15 +48,15 @@ cdout dout 0 20f
 .options method=trap reltol=1e-3 klu
 .tran 1n {tstop} 0 5n
 
-* The post script finds the cycles from p2d and int_reset, and the input
+* The post script finds the cycles from p1, p2d and int_reset, and the input
 * from the source nodes, so nothing here is repeated there.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p2d) v(xdut.int_reset)
+save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset)
 + v(inp_s) v(inn_s) v(vdd_src) i(vdd)
 run
-wrdata modulator.dat v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p2d)
+wrdata modulator.dat v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d)
 + v(xdut.int_reset) v(inp_s) v(inn_s) v(vdd_src) i(vdd)
 rusage all
 .endc

@@ -65,8 +65,8 @@ rcmp ib_cmp vdd 100k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(p2d) v(int_reset)
+save v(x1p) v(x1n) v(p1) v(p2d) v(int_reset)
 run
-wrdata offset.dat v(x1p) v(x1n) v(p2d) v(int_reset)
+wrdata offset.dat v(x1p) v(x1n) v(p1) v(p2d) v(int_reset)
 .endc
 .end

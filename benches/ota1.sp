@@ -84,7 +84,9 @@ XCs_n tp_n bp_n sky130_fd_pr__cap_mim_m3_1 w=31.32 l=31.32
 XCi_p sp x1p sky130_fd_pr__cap_mim_m3_1 w=62.64 l=62.64
 XCi_n sn x1n sky130_fd_pr__cap_mim_m3_1 w=62.64 l=62.64
 XCl_p x1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCl_p2 x1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
 XCl_n x1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XCl_n2 x1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
 XMtop1_p tp_p p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtop1_n tp_n p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtop2_p tp_p p2 sp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -154,7 +156,9 @@ Rbt_n bts_n bt_n 50
 XCit_p sp_t y1p sky130_fd_pr__cap_mim_m3_1 w=62.64 l=62.64
 XCit_n sn_t y1n sky130_fd_pr__cap_mim_m3_1 w=62.64 l=62.64
 XClt_p y1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XClt_p2 y1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
 XClt_n y1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
+XClt_n2 y1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15
 XMtt1_p tt_p q1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtt1_n tt_n q1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtt2_p tt_p q2 sp_t 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -163,9 +167,9 @@ Cpt_p sp_t 0 0.3p $ summing node parasitic estimate
 Cpt_n sn_t 0 0.3p $ summing node parasitic estimate
 Cwt_p y1p 0 100f $ wire load estimate
 Cwt_n y1n 0 100f $ wire load estimate
-Xsxt_p y1p bst_p q1 q1_b vddt 0 bootswitch
-Xsxt_n y1n bst_n q1 q1_b vddt 0 bootswitch
-Xsxt_short bst_p bst_n q2 q2_b vddt 0 bootswitch
+Xsxt_p y1p bst_p q1 q1_b q2 vddt 0 bootswitch
+Xsxt_n y1n bst_n q1 q1_b q2 vddt 0 bootswitch
+Xsxt_short bst_p bst_n q2 q2_b q1 vddt 0 bootswitch
 XCs2t_p tst_p bst_p sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCs2t_n tst_n bst_n sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XMs2t1_p tst_p q1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

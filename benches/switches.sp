@@ -31,7 +31,7 @@ Ron_src on_src on 1k
 Ron_b_src on_b_src on_b 1k
 Con on 0 5f
 Con_b on_b 0 5f
-Xb b_a b_b on on_b vdd 0 bootswitch
+Xb b_a b_b on on_b on_b vdd 0 bootswitch
 
 * STRESS FIXTURE
 * A full-swing input sampled onto 2 pF at 5.12 MHz, phases from sources through 1 kohm.
@@ -41,8 +41,10 @@ Vs_on s_on_src 0 pulse(0 {vdd} 2n 0.2n 0.2n 95n 195.3n)
 Vs_on_b s_on_b_src 0 pulse({vdd} 0 2n 0.2n 0.2n 95n 195.3n)
 Rs_on s_on_src s_on 1k
 Rs_on_b s_on_b_src s_on_b 1k
+Vs_off s_off_src 0 pulse(0 {vdd} 100n 0.2n 0.2n 92n 195.3n)
+Rs_off s_off_src s_off 1k
 Cs_out s_out 0 2p
-Xs s_in s_out s_on s_on_b vdd 0 bootswitch
+Xs s_in s_out s_on s_on_b s_off vdd 0 bootswitch
 
 .control
 set noaskquit

@@ -145,20 +145,55 @@ proc measure::average {times values start stop} {
 }
 
 # CYCLES
-# Times at which cycle n's state is read: the end of phi1 (settle before p2d
-# rises) of each phi2 that starts after int_reset falls. Returns count
-# times, for cycles 0 to count-1, and the release time first.
-proc measure::cycle_times {times p2d reset level settle count} {
+# Times at which cycle n's state is read: settle before the last fall of p1
+# ahead of each phi2 that starts after int_reset falls. x1 has settled there,
+# and it is the value that Cs2 takes. Integrator 2's sampling switches open on
+# p1d just after and kick x1 for about 2 ns, so a read near the p2d edge can
+# land inside the kick. Returns the release time and count read times, for
+# cycles 0 to count-1.
+proc measure::cycle_times {times p1 p2d reset level settle count} {
     set release [lindex [crossings $times $reset $level fall] 0]
     if {$release eq ""} { error "int_reset never falls" }
-    set starts {}
-    foreach t [crossings $times $p2d $level rise] {
-        if {$t > $release} { lappend starts [expr {$t - $settle}] }
+    set p1_falls [crossings $times $p1 $level fall]
+    set reads {}
+    set previous_start ""
+    foreach start [crossings $times $p2d $level rise] {
+        if {$start > $release} {
+            set last ""
+            foreach fall $p1_falls {
+                if {$fall < $start} { set last $fall } else { break }
+            }
+            if {$last eq "" || ($previous_start ne "" && $last < $previous_start)} {
+                error "no fall of p1 ahead of the phi2 that starts at $start"
+            }
+            lappend reads [expr {$last - $settle}]
+            if {[llength $reads] == $count} { break }
+        }
+        set previous_start $start
     }
-    if {[llength $starts] < $count} {
-        error "only [llength $starts] phi2 phases after reset, need $count"
+    if {[llength $reads] < $count} {
+        error "only [llength $reads] phi2 phases after reset, need $count"
     }
-    return [list $release [lrange $starts 0 [expr {$count - 1}]]]
+    return [list $release $reads]
+}
+
+# Largest distance of the common mode of two waveforms from a level, at the
+# given times.
+proc measure::common_mode_error {times positive negative level at} {
+    set result {}
+    foreach p [sample $times $positive $at] n [sample $times $negative $at] {
+        lappend result [expr {abs(($p + $n) / 2.0 - $level)}]
+    }
+    return [worst $result max]
+}
+
+# Transient iteration and timepoint counts from ngspice's rusage report.
+proc measure::solver_counts {text} {
+    foreach {key label} {iterations {Transient iterations} timepoints {Transient timepoints}} {
+        if {![regexp -line "^$label = (\\d+)\\s*\$" $text -> value]} { error "no '$label' line in the simulator log" }
+        dict set counts $key $value
+    }
+    return $counts
 }
 
 # Differential value of two waveforms at the given times.

@@ -7,7 +7,7 @@ set cycles 200
 set a1 0.25
 set vref 1.0
 set full_scale 1.0
-set settle 1e-9   ;# x1 and y are read this long before p2d rises
+set settle 1e-9   ;# x1 and y are read this long before p1 falls
 
 proc main {directory} {
     global cycles a1 vref full_scale settle
@@ -18,6 +18,7 @@ proc main {directory} {
     set x2p [measure::column $table *x2p*]
     set x2n [measure::column $table *x2n*]
     set y [measure::column $table *.y)]
+    set p1 [measure::column $table *.p1)]
     set p2d [measure::column $table *p2d*]
     set reset [measure::column $table *int_reset*]
     set source_p [measure::column $table *inp_s*]
@@ -30,7 +31,7 @@ proc main {directory} {
     # COUNTED CYCLES
     # Cycle 0 is the first phi2 after int_reset falls. Its x1 and y are read
     # at the end of phi1, when x1 still holds the state before the transfer.
-    lassign [measure::cycle_times $time $p2d $reset $half $settle [expr {$cycles + 1}]] release starts
+    lassign [measure::cycle_times $time $p1 $p2d $reset $half $settle [expr {$cycles + 1}]] release starts
     set x1 [measure::differential $time $x1p $x1n $starts]
     set bits {}
     foreach level [lrange [measure::sample $time $y $starts] 0 end-1] {
@@ -46,6 +47,13 @@ proc main {directory} {
     # HEADROOM
     set margin1 [measure::worst [list [measure::rail_margin $time $x1p 0 $vdd $release] [measure::rail_margin $time $x1n 0 $vdd $release]] min]
     set margin2 [measure::worst [list [measure::rail_margin $time $x2p 0 $vdd $release] [measure::rail_margin $time $x2n 0 $vdd $release]] min]
+
+    # COMMON MODE
+    set x1_cm [measure::common_mode_error $time $x1p $x1n $half $starts]
+    set x2_cm [measure::common_mode_error $time $x2p $x2n $half $starts]
+
+    # SOLVER
+    set counts [measure::solver_counts [measure::read_file [file join $directory run.log]]]
 
     # POWER
     set power {}
@@ -79,7 +87,11 @@ proc main {directory} {
     puts [format "int2_margin_v = %.4f" $margin2]
     puts [format "power_mw = %.4f" $power_mw]
     puts [format "dac_hold_ns = %.3f" [measure::worst $holds min]]
-    puts [format "x1_start_v = %.5f" [lindex $x1 0]]
+    puts [format "x1_start_mv = %.3f" [expr {abs([lindex $x1 0]) * 1e3}]]
+    puts [format "x1_cm_mv = %.2f" [expr {$x1_cm * 1e3}]]
+    puts [format "x2_cm_mv = %.2f" [expr {$x2_cm * 1e3}]]
+    puts "tran_iterations = [dict get $counts iterations]"
+    puts "tran_timepoints = [dict get $counts timepoints]"
     puts [format "ones_share = %.4f" [expr {([llength [lsearch -all $bits 1]]) / double($cycles)}]]
 }
 

@@ -13,23 +13,74 @@ proc need_env {name} {
     return $env($name)
 }
 
-# Cs1 capacitor lines of the positive side, as the netlist draws them.
+# INTEGRATOR 1
+# Where integrator1 is drawn, the netlist that signoff simulates holds it
+# flat, with the schematic's net names joined by underscores (xota/ctl becomes
+# xota_ctl). Otherwise the schematic is included as it stands.
+proc integrator1 {netlist root} {
+    if {[regexp {(?iw)^\.subckt\s+integrator1\s.*?^\.ends} [measure::read_file $netlist] text]} {
+        return [dict create drawn 1 text $text includes {}]
+    }
+    set path [file join $root spice integrator1.spice]
+    return [dict create drawn 0 text [measure::read_file $path] includes [list $path]]
+}
+
+proc device_lines {text} {
+    regsub -all {\n\+} $text { } text
+    return [split $text \n]
+}
+
+# Cs1 units of the positive side, the capacitors from tp_p to bp_p.
 proc cs1_lines {text} {
-    set lines [regexp -all -inline -line {^XCs_p\S*\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1.*$} $text]
-    if {[llength $lines] == 0} { error "no Cs1 capacitors (XCs_p*) in integrator1" }
+    set lines {}
+    foreach line [device_lines $text] {
+        if {[regexp -nocase {^x\S*\s+tp_p\s+bp_p\s+sky130_fd_pr__cap_mim_m3_1\s} $line]} { lappend lines $line }
+    }
+    if {[llength $lines] == 0} { error "no Cs1 capacitors (tp_p to bp_p) in integrator1" }
     return $lines
 }
 
-proc deck {header netlist root vdd} {
+# Transistors of OTA1 in a drawn integrator1: those on a net inside the OTA,
+# and its bias diode, whose nets are all ports of integrator1.
+proc ota_devices {text} {
+    set devices {}
+    foreach line [device_lines $text] {
+        if {![regexp -nocase {^(x\S+)\s+(.*?)\s+sky130_fd_pr__[np]fet\S*\s} $line -> name nodes]} { continue }
+        foreach node $nodes {
+            if {[string match xota_* $node] || $node eq "ibias"} {
+                lappend devices [string tolower $name]
+                break
+            }
+        }
+    }
+    if {[llength $devices] == 0} { error "no OTA1 transistors in the drawn integrator1" }
+    return $devices
+}
+
+proc deck {header netlist root vdd int1} {
     set cells [measure::read_file $netlist]
-    set includes [list ".include $header" ".include $netlist" ".include $root/spice/integrator1.spice" \
-                      ".include $root/spice/biasgen.spice"]
-    if {![regexp -line {^\.subckt bootswitch } $cells]} { lappend includes ".include $root/spice/bootswitch.spice" }
+    set includes [list ".include $header" ".include $netlist"]
+    foreach path [dict get $int1 includes] { lappend includes ".include $path" }
+    lappend includes ".include $root/spice/biasgen.spice"
+    if {![regexp -line {^\.subckt bootswitch } $cells] && ![dict get $int1 drawn]} {
+        lappend includes ".include $root/spice/bootswitch.spice"
+    }
 
     set probe {}
-    foreach line [cs1_lines [measure::read_file $root/spice/integrator1.spice]] {
-        lassign $line name
-        lappend probe "X${name}_probe cs_top 0 [lrange $line 3 end]"
+    set index 0
+    foreach line [cs1_lines [dict get $int1 text]] {
+        lappend probe "Xcs1_probe[incr index] cs_top 0 [lrange $line 3 end]"
+    }
+
+    # inner nodes of the OTA
+    if {[dict get $int1 drawn]} {
+        set ctl xint1.xota_ctl
+        set top_p xint1.xota_xcmfb_xsw_op_top
+        set top_n xint1.xota_xcmfb_xsw_on_top
+    } else {
+        set ctl xint1.xota.ctl
+        set top_p xint1.xota.xcmfb.xsw_op.top
+        set top_n xint1.xota.xcmfb.xsw_on.top
     }
 
     return [subst {kerchop noise of OTA1 in its phi2 network
@@ -69,11 +120,11 @@ xint1 vcm vcm x1p x1n vrefp vrefn vcm vcmi ib_ota1 p1 p1_b p1 p1_b p2 p2_b p2 p2
 * their steady-state levels through 1 Gohm, which is open above a few Hz.
 rsp xint1.s_p vcmi 1e9
 rsn xint1.s_n vcmi 1e9
-rct xint1.xota.ctl ctlset 1e9
+rct $ctl ctlset 1e9
 ect ctlset 0 vol='v(ib_ota1) + (v(x1p) + v(x1n))/2 - v(vcm)'
-rbp xint1.xota.xcmfb.xsw_op.top bop 1e9
+rbp $top_p bop 1e9
 ebp bop 0 vol='v(vdd) + v(x1p)'
-rbn xint1.xota.xcmfb.xsw_on.top bon 1e9
+rbn $top_n bon 1e9
 ebn bon 0 vol='v(vdd) + v(x1n)'
 
 * CI1 SENSE
@@ -111,8 +162,11 @@ proc main {} {
     set directory [need_env SIGNOFF_DIR]
     set vdd [need_env SIGNOFF_VDD]
     set temp [need_env SIGNOFF_TEMP]
+    set netlist [need_env SIGNOFF_NETLIST]
+    set int1 [integrator1 $netlist $root]
     measure::write_file [file join $directory noise.sp] \
-        [deck [need_env SIGNOFF_HEADER] [need_env SIGNOFF_NETLIST] $root $vdd]
+        [deck [need_env SIGNOFF_HEADER] $netlist $root $vdd $int1]
+    set drawn_ota [expr {[dict get $int1 drawn] ? [ota_devices [dict get $int1 text]] : {}}]
 
     cd $directory
     if {[catch {exec ngspice -b noise.sp > noise.log 2>@1} message]} {
@@ -136,7 +190,11 @@ proc main {} {
     set terms 0
     set power [lrepeat [llength $frequency] 0.0]
     dict for {name values} $table {
-        if {![string match "onoise*xota*" $name]} { continue }
+        if {[dict get $int1 drawn]} {
+            if {![regexp {^onoise\.m\.xint1\.([^.]+)\.} $name -> device] || $device ni $drawn_ota} { continue }
+        } elseif {![string match "onoise.*.xint1.xota.*" $name]} {
+            continue
+        }
         set device_thermal [regexp {\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$} $name]
         set resistor_thermal [regexp {_thermal$} $name]
         if {!$device_thermal && !$resistor_thermal} { continue }
@@ -163,7 +221,10 @@ proc main {} {
     puts [format "ota_noise_terms = %d" $terms]
 }
 
-if {[catch {main} message]} {
-    puts stderr "noise: $message"
-    exit 1
+# The tests source this file for its procedures alone.
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main} message]} {
+        puts stderr "noise: $message"
+        exit 1
+    }
 }

@@ -13,10 +13,11 @@ proc main {directory} {
     global chopped_cycles raw_cycles a1 settle
     set table [measure::read_table [file join $directory offset.dat]]
     set time [measure::column $table time]
+    set p1 [measure::column $table *p1)]
     set p2d [measure::column $table *p2d*]
     set level [expr {[measure::worst $p2d max] / 2.0}]
     set count [expr {$chopped_cycles + $raw_cycles + 1}]
-    lassign [measure::cycle_times $time $p2d [measure::column $table *int_reset*] $level $settle $count] release starts
+    lassign [measure::cycle_times $time $p1 $p2d [measure::column $table *int_reset*] $level $settle $count] release starts
     set x1 [measure::differential $time [measure::column $table *x1p*] [measure::column $table *x1n*] $starts]
     set chopped [measure::offset [lrange $x1 0 $chopped_cycles] $a1]
     set raw [measure::offset [lrange $x1 $chopped_cycles end] $a1]

@@ -1,16 +1,17 @@
-.subckt bootswitch in out on on_b vdd vss
+.subckt bootswitch in out on on_b off vdd vss
 
 * MAIN SWITCH
 XMS in gate out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 6.7, Ron under 1 kohm at ss_cold
 
 * BOOTSTRAP CAPACITOR
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 135 fF, keeps 93 % of vdd on the gate
-Cw1 top vss 2f $ wire load estimate
-Cw2 gate vss 2f $ wire load estimate
 
 * PRECHARGE WHILE OFF
 XM1 top gate vdd top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, a whole off phase to charge
-XM2 bottom on_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, limits the plate undershoot at turn-on
+* The plate is pulled down by the next phase (off), not by on_b, so it is
+* released before turn-on and never fights XM4 while the gate is still high.
+* With on_b, every turn-off pulled the in node toward vss for about 0.2 ns.
+XM2 bottom off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, charges the top plate within the next phase
 
 * BOOST WHILE ON
 XM3 gate pass top top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ the gate node is only about 10 fF

@@ -5,8 +5,8 @@
 * INPUT SAMPLING
 * The input switches open on p1d, after the top-plate switches open on p1,
 * so the charge they inject does not depend on the input.
-Xsin_p inp bp_p p1d p1d_b vdd vss bootswitch
-Xsin_n inn bp_n p1d p1d_b vdd vss bootswitch
+Xsin_p inp bp_p p1d p1d_b p2 vdd vss bootswitch
+Xsin_n inn bp_n p1d p1d_b p2 vdd vss bootswitch
 
 XMtop1_p tp_p p1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron about 300 ohm at 0.45 V, 2 pF
 XMtop1_n tp_n p1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,12 +67,17 @@ XCi_n15 s_n x1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCi_n16 s_n x1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * OUTPUT LOAD
-* 1 pF a side keeps the phi2 kick on x1 near 0.6 of the step and narrows
-* the loop-gain spread between the phases.
+* 2 pF a side keeps the phi2 kick on x1 near half the step, narrows the
+* loop-gain spread between the phases and sets the OTA noise bandwidth (1 pF
+* gave 14.1 uVrms at ff_hot).
 XCl_p1 x1p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCl_p2 x1p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCl_p3 x1p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCl_p4 x1p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCl_n1 x1n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCl_n2 x1n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCl_n3 x1n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCl_n4 x1n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * RESET
 * The summing nodes are tied to vcmi and the outputs shorted together, so
@@ -89,13 +94,4 @@ XMrst_xp x1p rst_b x1n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 * The positive summing node drives the inverting input, so x1p follows inp.
 Xota s_n s_p x1p x1n vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss ota1
 
-* WIRE LOADS
-Cw_sp s_p vss 60f $ wire load estimate
-Cw_sn s_n vss 60f $ wire load estimate
-Cw_bp bp_p vss 80f $ wire load estimate, MIM bottom plate and routing
-Cw_bn bp_n vss 80f $ wire load estimate, MIM bottom plate and routing
-Cw_tp tp_p vss 40f $ wire load estimate
-Cw_tn tp_n vss 40f $ wire load estimate
-Cw_xp x1p vss 100f $ wire load estimate, x1 runs to integrator 2
-Cw_xn x1n vss 100f $ wire load estimate, x1 runs to integrator 2
 .ends integrator1

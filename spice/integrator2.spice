@@ -6,9 +6,9 @@
 * x1 covers the whole signal range, so its switches are bootstrapped. In
 * phi2 the two bottom plates are shorted, which passes the differential
 * charge a2*x1 whatever the common mode of x1.
-Xsx_p x1p bs_p p1d p1d_b vdd vss bootswitch
-Xsx_n x1n bs_n p1d p1d_b vdd vss bootswitch
-Xsx_short bs_p bs_n p2d p2d_b vdd vss bootswitch
+Xsx_p x1p bs_p p1d p1d_b p2 vdd vss bootswitch
+Xsx_n x1n bs_n p1d p1d_b p2 vdd vss bootswitch
+Xsx_short bs_p bs_n p2d p2d_b p1 vdd vss bootswitch
 
 XMst1_p ts_p p1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.45 V, 0.5 pF
 XMst1_n ts_n p1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,7 +23,7 @@ XCs_n2 ts_n bs_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * DAC
 * Cd2 bottom plates are shorted in phi1 and go to the references in phi2.
-Xsd_short bd_p bd_n p1d p1d_b vdd vss bootswitch
+Xsd_short bd_p bd_n p1d p1d_b p2 vdd vss bootswitch
 XMdac_pp bd_p dy_b vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcm+0.5 V, 0.25 pF
 XMdac_pn bd_p dyn vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm-0.5 V
 XMdac_np bd_n dyn_b vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -9,12 +9,12 @@ Xcmfb outp outn ctl vcm ibias p1 p1_b p2 p2_b vdd vss ota1_cmfb
 * BIAS
 XMbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 20 uA reference, 0.7 uA/sq, L=1 so the mirrors track at low vsd
 XMpb1 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA, W kept in the same model bin as the reference
-XMnb1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sink replica at 5 uA, same model bin as the sinks
+XMnb1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sink replica at 5 uA, same model bin as the sinks
 XMnb2 vbn vcn nref vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ holds the replica drain at the fold level
 XMpb2 vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
 XMnc2 vcn vcn ncas vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode replica at 5 uA
 XMnc1 ncas vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets the fold level high enough for the long sinks
-XMnb3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
+XMnb3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
 XMpc2 vcp vcp pcas vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica at 5 uA
 XMpc1 pcas vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets the top drains near vdd-0.25 V
 
@@ -36,8 +36,8 @@ XMin1 fold1 gate1 tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.2 ad=23.2 as=23.2 p
 XMin2 fold2 gate2 tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.2 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * SINKS
-XMsink1 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=216 l=7 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 175 uA, long L for a low gm, half the noise power of L = 1
-XMsink2 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=216 l=7 ad=62.64 as=62.64 pd=432.58 ps=432.58
+XMsink1 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=216 l=10 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 169 uA, L = 10 for a low gm, the largest noise source at L = 7
+XMsink2 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=216 l=10 ad=62.64 as=62.64 pd=432.58 ps=432.58
 
 * FOLD CHOPPER
 XMchf1 fold1 cha srcn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 75 ohm, well below the cascode 1/gm of 600 ohm
@@ -50,10 +50,10 @@ XMcasn_p outp vcn srcp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 XMcasn_n outn vcn srcn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * TOP SOURCES
-XMtop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ 61 uA fixed, 91 uA in all keeps the cascode on while slewing
-XMtop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1 ad=24.36 as=24.36 pd=168.6 ps=168.6
-XMcm1 top1 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 30 uA under common-mode control
-XMcm2 top2 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMtop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ 45 uA fixed, 91 uA in all keeps the cascode on while slewing
+XMtop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
+XMcm1 top1 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ half the top current under common-mode control, for a low residual common-mode error
+XMcm2 top2 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 * TOP CHOPPER
 XMcht1 top1 cha_b cascp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 ohm, carries no signal current
@@ -65,11 +65,6 @@ XMcht4 top2 chb_b cascp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd
 XMcasp_p outp vcp cascp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 91 uA, 0.6 uA/sq for headroom
 XMcasp_n outn vcp cascn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
-* WIRE LOADS
-Cw1 srcp vss 10f $ wire load estimate
-Cw2 srcn vss 10f $ wire load estimate
-Cw3 fold1 vss 10f $ wire load estimate
-Cw4 fold2 vss 10f $ wire load estimate
 .ends ota1_core
 
 .subckt ota1_cmfb outp outn ctl vcm vbias p1 p1_b p2 p2_b vdd vss
@@ -83,19 +78,18 @@ XCc_n outn ctl sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 * switches are bootstrapped like those on the outputs.
 XCr_p refp refbp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 75 fF, half of Cc
 XCr_n refn refbn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xsw_vp vcm refp p1 p1_b vdd vss bootswitch
-Xsw_vn vcm refn p1 p1_b vdd vss bootswitch
+Xsw_vp vcm refp p1 p1_b p2 vdd vss bootswitch
+Xsw_vn vcm refn p1 p1_b p2 vdd vss bootswitch
 XMsw_bp refbp p1 vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.4 kohm, ibias and ctl sit a PMOS vsg below vdd
 XMsw_bn refbn p1 vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The output switches take their bootstrap bottom plate from the Cr side. That
-* plate is pulled to vss at turn-off, and a kick on the outputs would still be
-* settling when the chopper reverses 2 ns later, which leaves an offset that
-* chopping does not remove.
-Xsw_op refp outp p2 p2_b vdd vss bootswitch
-Xsw_on refn outn p2 p2_b vdd vss bootswitch
+* The output switches take their bootstrap bottom plate from the output,
+* which the OTA drives. While the gate falls at turn-off, the bootstrap
+* capacitor drags its in node by about a volt through XM4. On the floating Cr
+* plate that pulled ctl down every cycle and held the output common mode
+* 0.26 V above vcm.
+Xsw_op outp refp p2 p2_b p1 vdd vss bootswitch
+Xsw_on outn refn p2 p2_b p1 vdd vss bootswitch
 XMsw_cp refbp p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw_cn refbn p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-Cw1 ctl vss 10f $ wire load estimate
 .ends ota1_cmfb

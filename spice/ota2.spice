@@ -53,12 +53,12 @@ XCc_n outn ctl sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * switches are bootstrapped like those on the outputs.
 XCr_p refp refbp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 75 fF, about half of Cc
 XCr_n refn refbn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xsw_vp vcm refp p1 p1_b vdd vss bootswitch
-Xsw_vn vcm refn p1 p1_b vdd vss bootswitch
+Xsw_vp vcm refp p1 p1_b p2 vdd vss bootswitch
+Xsw_vn vcm refn p1 p1_b p2 vdd vss bootswitch
 XMsw_bp refbp p1 vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.4 kohm, ibias and ctl sit a PMOS vsg below vdd
 XMsw_bn refbn p1 vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsw_op outp refp p2 p2_b vdd vss bootswitch
-Xsw_on outn refn p2 p2_b vdd vss bootswitch
+Xsw_op outp refp p2 p2_b p1 vdd vss bootswitch
+Xsw_on outn refn p2 p2_b p1 vdd vss bootswitch
 XMsw_cp refbp p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw_cn refbn p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -51,8 +51,8 @@ interp alias {} write_file {} measure::write_file
 # IDEAL MODULATOR
 # Second-order Boser-Wooley loop with a1 = b1 = 1/4, a2 = 1/2, b2 = 1/4.
 # Returns bits for cycles 0..N-1 and x1 for cycles 0..N.
-proc ideal_modulator {vin cycles {offset 0.0}} {
-    set x1 0.0
+proc ideal_modulator {vin cycles {offset 0.0} {start 0.0}} {
+    set x1 $start
     set x2 0.0
     set bits {}
     set states [list $x1]
@@ -187,6 +187,35 @@ check "crossover of a one-pole loop" {expr {[measure::first_reach $frequencies $
 check_error "crossover never reached" {measure::first_reach {1 10 100} {0.1 0.2 0.3} 0.5} "*never reaches*"
 check_error "crossover, starts above" {measure::first_reach {1 10 100} {0.9 0.95 1} 0.5} "*starts above*"
 
+# NOISE BENCH NETLISTS
+source [file join $root scripts noise.tcl]
+set schematic_text "XCs_p1 tp_p bp_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCs_p2 tp_p bp_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCi_p1 s_p x1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCs_n1 tp_n bp_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66"
+check "Cs1 units of a schematic" {llength [cs1_lines $schematic_text]} 2
+set drawn_text ".subckt integrator1 inp inn x1p x1n
+X0 xota_xcore_tail xota_xcore_gate1 xota_xcore_fold1 xota_xcore_tail sky130_fd_pr__pfet_01v8 w=10 l=0.2
+X1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1
+X2 s_p p2 tp_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X3 tp_p bp_p sky130_fd_pr__cap_mim_m3_1
++ w=15.66 l=15.66
+X4 bp_p tp_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+C0 tp_p vss 1.2f
+.ends"
+check "Cs1 of a drawn netlist, continued line" {lrange [lindex [cs1_lines $drawn_text] 0] 3 end} {sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66}
+check "Cs1 of a drawn netlist, plates in order" {llength [cs1_lines $drawn_text]} 1
+check_error "Cs1 missing" {cs1_lines "XCi_p1 s_p x1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66"} "no Cs1*"
+check "OTA transistors of a drawn netlist" {ota_devices $drawn_text} {x0 x1}
+check_error "OTA transistors missing" {ota_devices "X2 s_p p2 tp_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15"} "no OTA1*"
+write_file [file join $work drawn.spice] "* cells\n$drawn_text\n"
+write_file [file join $work leaf.spice] "* cells\n.subckt ota1 a b\n.ends\n"
+check "a drawn integrator1 is found" {dict get [integrator1 [file join $work drawn.spice] $root] drawn} 1
+check "the schematic integrator1 is included otherwise" {
+    dict get [integrator1 [file join $work leaf.spice] $root] includes
+} [list [file join $root spice integrator1.spice]]
+check_error "integrator1, missing netlist" {integrator1 [file join $work none.spice] $root} "cannot read*"
+
 # TABLES
 write_file [file join $work good.dat] "time v(a) i(vdd)\n0 1 2\n1e-9 1.5 -2e-3\n"
 check "table column" {measure::column [measure::read_table [file join $work good.dat]] *a*} {1 1.5}
@@ -199,64 +228,145 @@ write_file [file join $work short.dat] "time v(a)\n0 1\n1e-9\n"
 check_error "table, short row" {measure::read_table [file join $work short.dat]} "*1 fields, expected 2"
 check_error "table, missing column" {measure::column [measure::read_table [file join $work good.dat]] *b*} "expected one column*"
 
+# CYCLE SHAPE
+# Points of one synthetic clock period as the benches write them, each
+# {time_offset x1 p1 p2d}, with phases as 0 or 1. p1 falls at 0.5P - 7.5 ns
+# and p2d crosses mid-supply at 0.5P - 0.5 ns. kick is added to x1 from
+# 0.5P - 5 ns to 0.5P - 1.5 ns, where integrator 2's switches kick it after
+# p1d falls, so a read 1 ns before p2d rises lands inside it.
+proc cycle_points {x x_next kick} {
+    set period 195.3125e-9
+    set half [expr {0.5 * $period}]
+    return [list \
+        [list 1e-10 $x 1 0] \
+        [list [expr {$half - 8e-9}] $x 1 0] \
+        [list [expr {$half - 7e-9}] $x 0 0] \
+        [list [expr {$half - 5e-9}] [expr {$x + $kick}] 0 0] \
+        [list [expr {$half - 1.5e-9}] [expr {$x + $kick}] 0 0] \
+        [list [expr {$half - 1e-9}] $x 0 0] \
+        [list $half $x 0 1] \
+        [list [expr {0.9 * $period}] $x_next 0 1] \
+        [list [expr {$period - 2e-9}] $x_next 0 0]]
+}
+
+# CYCLE READS
+set shape_t {}
+set shape_p1 {}
+set shape_p2d {}
+set shape_reset {}
+for {set n 0} {$n < 4} {incr n} {
+    foreach point [cycle_points 0.0 0.0 0.0] {
+        lassign $point offset x p1 p2d
+        lappend shape_t [expr {$n * 195.3125e-9 + $offset}]
+        lappend shape_p1 [expr {1.8 * $p1}]
+        lappend shape_p2d [expr {1.8 * $p2d}]
+        lappend shape_reset [expr {$n < 1 ? 1.8 : 0.0}]
+    }
+}
+check "cycle reads sit before the p1 fall" {
+    lassign [lindex [measure::cycle_times $shape_t $shape_p1 $shape_p2d $shape_reset 0.9 1e-9 2] 1] first second
+    expr {abs($first - (195.3125e-9 * 1.5 - 8.5e-9)) + abs($second - (195.3125e-9 * 2.5 - 8.5e-9))}
+} 0.0 1e-15
+set flat_p1 [lrepeat [llength $shape_p1] 1.8]
+check_error "cycle reads, p1 never falls" {measure::cycle_times $shape_t $flat_p1 $shape_p2d $shape_reset 0.9 1e-9 2} "no fall of p1*"
+check_error "cycle reads, too few cycles" {measure::cycle_times $shape_t $shape_p1 $shape_p2d $shape_reset 0.9 1e-9 5} "only 3 phi2*"
+
+# COMMON MODE
+check "common mode, high first" {measure::common_mode_error {0 1} {1.0 0.9} {0.9 0.9} 0.9 {0 1}} 0.05 1e-12
+check "common mode, high last" {measure::common_mode_error {0 1} {0.9 1.0} {0.9 0.9} 0.9 {0 1}} 0.05 1e-12
+check "common mode below the level" {measure::common_mode_error {0 1} {0.8 0.9} {0.9 0.88} 0.9 {0 1}} 0.05 1e-12
+
+# SOLVER COUNTS
+set rusage "Total iterations = 4100\nTransient iterations = 4000\nTransient timepoints = 700\nTransient iterations for the last time point = 0\n"
+check "solver counts" {dict get [measure::solver_counts $rusage] iterations} 4000
+check "solver timepoints" {dict get [measure::solver_counts $rusage] timepoints} 700
+check_error "solver counts missing" {measure::solver_counts "Total iterations = 4100\n"} "no 'Transient iterations' line*"
+
 # MODULATOR POST SCRIPT
-# A synthetic run of the ideal loop, written as the bench writes it: 10 ns
-# edges, reset released on a clk edge, 1 mA from 1.8 V.
-proc synthetic_run {path vin cycles {late_y 0}} {
-    lassign [ideal_modulator $vin [expr {$cycles + 4}]] bits states
+# A synthetic run of the ideal loop, written as the bench writes it: reset
+# released on a clk edge, 1 mA from 1.8 V. Options: late_y moves each new bit
+# into the second half of phi2, inside p2d; kick is added after p1d falls on
+# the cycles in kicked; x1_cm and x2_cm are dicts of common-mode shifts by
+# cycle; start is the state that reset leaves on x1.
+proc synthetic_run {path vin cycles args} {
+    array set option {late_y 0 kick 0.0 kicked {} x1_cm {} x2_cm {} start 0.0}
+    array set option $args
+    lassign [ideal_modulator $vin [expr {$cycles + 4}] 0.0 $option(start)] bits states
     set period 195.3125e-9
     set vdd 1.8
-    set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p2d) v(xdut.int_reset) v(inp_s) v(inn_s) v(vdd_src) i(vdd)"]
+    set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset) v(inp_s) v(inn_s) v(vdd_src) i(vdd)"]
     set release [expr {2.0 * $period + 1e-9}]
     for {set n 0} {$n < [llength $bits]} {incr n} {
-        set x1 [lindex $states $n]
-        set x1_next [lindex $states [expr {$n + 1}]]
+        set counted [expr {$n - 2}]
         set y [expr {[lindex $bits $n] > 0 ? $vdd : 0.0}]
-        # late_y moves each new bit into the second half of phi2, inside p2d
         set next_bit [lindex $bits [expr {min($n + 1, [llength $bits] - 1)}]]
-        set y_late [expr {$late_y ? ($next_bit > 0 ? $vdd : 0.0) : $y}]
-        set start [expr {$n * $period}]
-        # phi1, then phi2 moves x1 to its next state
-        foreach {offset x p2d} [list 0.0 $x1 0 [expr {0.5 * $period - 2e-9}] $x1 0 \
-                                    [expr {0.5 * $period}] $x1 $vdd [expr {0.9 * $period}] $x1_next $vdd \
-                                    [expr {$period - 2e-9}] $x1_next 0] {
-            set t [expr {$start + $offset + ($offset == 0.0 ? 1e-10 : 0.0)}]
+        set y_late [expr {$option(late_y) ? ($next_bit > 0 ? $vdd : 0.0) : $y}]
+        set kick [expr {$counted in $option(kicked) ? $option(kick) : 0.0}]
+        set cm1 [expr {[dict exists $option(x1_cm) $counted] ? [dict get $option(x1_cm) $counted] : 0.0}]
+        set cm2 [expr {[dict exists $option(x2_cm) $counted] ? [dict get $option(x2_cm) $counted] : 0.0}]
+        foreach point [cycle_points [lindex $states $n] [lindex $states [expr {$n + 1}]] $kick] {
+            lassign $point offset x p1 p2d
+            set t [expr {$n * $period + $offset}]
             set reset [expr {$t < $release ? $vdd : 0.0}]
             set level [expr {$offset >= 0.9 * $period ? $y_late : $y}]
-            lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e" $t \
-                [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}] 0.95 0.85 $level $p2d $reset \
+            lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e" $t \
+                [expr {0.9 + $cm1 + $x / 2}] [expr {0.9 + $cm1 - $x / 2}] [expr {0.95 + $cm2}] [expr {0.85 + $cm2}] \
+                $level [expr {$vdd * $p1}] [expr {$vdd * $p2d}] $reset \
                 [expr {0.9 + $vin / 2}] [expr {0.9 - $vin / 2}] $vdd -1e-3]
         }
     }
     write_file $path "[join $rows \n]\n"
+    write_file [file join [file dirname $path] run.log] "Transient iterations = 219000\nTransient timepoints = 39000\n"
 }
 set post [file join $root scripts modulator_post.tcl]
-file mkdir [file join $work run]
-synthetic_run [file join $work run modulator.dat] 0.25 200
-set output ""
-check "post script runs on a synthetic run" {set output [exec tclsh $post [file join $work run]]; string length $output} 1 1e9
+proc post_run {name vin cycles args} {
+    global work post
+    file mkdir [file join $work $name]
+    synthetic_run [file join $work $name modulator.dat] $vin $cycles {*}$args
+    return [exec tclsh $post [file join $work $name]]
+}
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> value]} { error "no $name in output" }
     return $value
 }
+set output ""
+check "post script runs on a synthetic run" {set output [post_run run 0.25 200]; string length $output} 1 1e9
 check "post script, estimate error" {figure $output cb_error_pct} 0.0 1e-3
 check "post script, input" {figure $output vin_v} 0.25 1e-6
 check "post script, x2 margin" {figure $output int2_margin_v} 0.85 1e-6
 check "post script, power" {figure $output power_mw} 1.8 1e-6
 check "post script, y holds after p2d falls" {expr {[figure $output dac_hold_ns] > 0}} 1
-file mkdir [file join $work negative]
-synthetic_run [file join $work negative modulator.dat] -0.4 200
-check "post script, negative input" {figure [exec tclsh $post [file join $work negative]] vest_v} -0.4 1e-4
-file mkdir [file join $work late]
-synthetic_run [file join $work late modulator.dat] 0.25 200 1
-set late_output [exec tclsh $post [file join $work late]]
+check "post script, centred common modes" {expr {[figure $output x1_cm_mv] + [figure $output x2_cm_mv]}} 0.0 1e-3
+check "post script, iterations" {figure $output tran_iterations} 219000
+check "post script, timepoints" {figure $output tran_timepoints} 39000
+check "post script, negative input" {figure [post_run negative -0.4 200] vest_v} -0.4 1e-4
+set late_output [post_run late 0.25 200 late_y 1]
 check "post script, y changing inside p2d reads a negative hold" {expr {[figure $late_output dac_hold_ns] < 0}} 1
 check "post script, y changing inside p2d leaves the estimate" {figure $late_output cb_error_pct} 0.0 1e-3
+# A 30 mV kick on cycle 200 alone would move the estimate by 0.06 %FS if it
+# were read.
+set kicked {3 10 17 137 200}
+check "post script, a kick after p1d falls leaves the estimate" {figure [post_run kick 0.25 200 kick 0.03 kicked $kicked] cb_error_pct} 0.0 1e-3
+check "post script, a kick after p1d falls leaves the start" {
+    expr {[figure [post_run kick_start 0.25 200 kick -0.03 kicked {0}] x1_start_mv] - [figure $output x1_start_mv]}
+} 0.0 1e-3
+set cm_output [post_run cm 0.25 200 x1_cm {50 0.02 120 -0.03} x2_cm {10 -0.04 60 0.01}]
+check "post script, x1 common mode, larger shift last" {figure $cm_output x1_cm_mv} 30.0 1e-2
+check "post script, x2 common mode, larger shift first" {figure $cm_output x2_cm_mv} 40.0 1e-2
+check "post script, common mode leaves the estimate" {figure $cm_output cb_error_pct} 0.0 1e-3
+# Reset is released two cycles into the synthetic run, so x1[0] is the ideal
+# loop's third state.
+check "post script, start state reads its magnitude" {
+    lassign [ideal_modulator -0.6 2 0.0 -0.1] bits states
+    expr {[figure [post_run start -0.6 200 start -0.1] x1_start_mv] - abs([lindex $states 2]) * 1e3}
+} 0.0 1e-3
 file mkdir [file join $work empty]
 check_error "post script, missing data" {exec tclsh $post [file join $work empty]} "*cannot read*"
-file mkdir [file join $work cut]
-synthetic_run [file join $work cut modulator.dat] 0.25 150
-check_error "post script, run cut short" {exec tclsh $post [file join $work cut]} "*need 201*"
+check_error "post script, run cut short" {post_run cut 0.25 150} "*need 201*"
+file delete [file join $work run run.log]
+check_error "post script, missing simulator log" {exec tclsh $post [file join $work run]} "*cannot read*run.log*"
+write_file [file join $work run run.log] "Transient iterations = 219000\n"
+check_error "post script, simulator log without timepoints" {exec tclsh $post [file join $work run]} "*no 'Transient timepoints' line*"
 
 # OFFSET POST SCRIPT
 # A synthetic offset run: leaky integrator at A = 562 with -300 uV over the
@@ -266,21 +376,19 @@ proc synthetic_offset {path chopped raw} {
     set vdd 1.8
     set a1 0.25
     set x1 0.0
-    set rows [list "time v(x1p) v(x1n) v(p2d) v(int_reset)"]
+    set rows [list "time v(x1p) v(x1n) v(p1) v(p2d) v(int_reset)"]
     set release [expr {2.0 * $period + 1e-9}]
     set pattern {1 -1 -1 1}
     for {set n 0} {$n < 54} {incr n} {
-        set start [expr {$n * $period}]
         set counted [expr {$n - 2}]
         set offset [expr {$counted < 32 ? $chopped : $raw}]
         set dac [expr {$counted < 0 ? 0 : [lindex $pattern [expr {$counted % 4}]]}]
         set next [expr {$counted < 0 ? 0.0 : (1.0 - $a1 / 562.0) * $x1 + $a1 * ($dac + $offset)}]
-        foreach {at x p2d} [list 1e-10 $x1 0 [expr {0.5 * $period - 2e-9}] $x1 0 \
-                                [expr {0.5 * $period}] $x1 $vdd [expr {0.9 * $period}] $next $vdd \
-                                [expr {$period - 2e-9}] $next 0] {
-            set t [expr {$start + $at}]
-            lappend rows [format "%.6e %.9f %.9f %.3f %.3f" $t [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}] $p2d \
-                              [expr {$t < $release ? $vdd : 0.0}]]
+        foreach point [cycle_points $x1 $next 0.02] {
+            lassign $point at x p1 p2d
+            set t [expr {$n * $period + $at}]
+            lappend rows [format "%.6e %.9f %.9f %.3f %.3f %.3f" $t [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}] \
+                              [expr {$vdd * $p1}] [expr {$vdd * $p2d}] [expr {$t < $release ? $vdd : 0.0}]]
         }
         set x1 $next
     }

@@ -1,0 +1,53 @@
+# Output common mode of OTA1 in the loop
+
+## What we saw
+In the CI run of 551bb4b the common mode of x1, read once a cycle, sat 0.20
+to 0.26 V above vdd/2 at every corner, while that of x2 was within 9 mV. At
+ss_cold it put the x1 reset transmission gate into its dead band, so reset
+left x1 at -59 mV. The ota1 bench had shown at most 30 mV, because its
+clocked copy gets ideal complementary phases.
+
+A DC operating point of OTA1 in its phi2 network, with ctl held where the
+refresh capacitors put it, gave x1 at 0.908 V at tt and sinks of 169 uA
+against a 169 uA tail. The currents balance, so the fold ratio was not the
+cause. A 40-cycle run of the modulator at tt showed ctl within 3 mV of the
+bias node and the voltage on the sense capacitors Cc near 0.55 V, where the
+refresh capacitors Cr put only vcm - v(ibias) = 0.24 V. Charge was leaving
+the Cr and ctl network every cycle.
+
+## Cause
+Two faults of the CMFB output switches, both inside `bootswitch`:
+
+- XM2, which pulls the bootstrap capacitor's bottom plate to vss, was driven
+  by on_b. At turn-off it turned on while the boosted gate still held XM4 on,
+  so for about 0.2 ns it pulled the `in` node toward vss. clockgen's p2_b
+  leads p2 by an inverter delay, which widens that window. The ota1 bench
+  drives both from ideal sources and did not show it.
+- While the gate falls at turn-off, XM3 stays on for inputs above about
+  0.9 V, so the top plate falls with the gate and the bottom plate drags the
+  `in` node down through XM4 by up to a volt.
+
+In ota1 the output switches had `in` on the Cr plate (refp, refn), which
+only the capacitors hold. Each turn-off pulled refp to -0.14 V and refbp to
+-0.39 V, and the ctl-side nfet, now with a negative source, leaked ctl charge
+into refbp until the next refresh. About 15 fC a cycle left ctl, which set
+Cc 0.3 V above the refresh voltage.
+
+## Fix
+- XM2 is driven by a new `off` port, the next phase (p2 for a switch on p1
+  or p1d, p1 for one on p2 or p2d). It releases the plate before turn-on and
+  pulls it down only after the gate has fallen.
+- In ota1 the output switches have `in` on the output again, as in ota2, so
+  the drag at turn-off lands on a node the OTA drives. This orientation once
+  left a kick across the chopper reversal that read as offset (see the
+  offset note), so the offset bench at ss_cold was run again on it.
+- Half of each top source is now under CMFB control (63 um fixed and 63 um
+  on ctl, in place of 84 and 42), which cuts the residual common-mode error
+  from the PMOS and NMOS mirror mismatch at ff_hot from 31 to 20 mV in the
+  ota1 bench.
+
+A 40-cycle modulator run at tt (a scratch copy of benches/modulator.sp
+through `signoff sim`) then read the x1 common mode 10 mV and the x2 common
+mode 8 mV above vdd/2. The rows int1_cm and int2_cm (at most 50 mV, read
+where x1 is read) and int1_start (at most 5 mV) now hold this at every
+corner in the modulator bench.
