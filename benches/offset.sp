@@ -11,6 +11,10 @@ kerchop offset of the chopped integrator 1, input shorted at vcm, DAC +1 -1 -1 +
 * reversal comes at the same time as every other
 .param tchop_stop={tclk+(16+32)*period+10n}
 .param tstop={tclk+64.75*period}
+* patterns=2 runs the same sample again with the DAC pattern inverted
+.param patterns=1
+.param invert=0
+.csparam patterns={patterns}
 
 * SUPPLY AND REFERENCES
 vdd vdd_src 0 {vdd}
@@ -42,7 +46,7 @@ rrst rst_s int_reset 200
 vchop chop_run 0 pulse(0 {vdd} {tclk+17*period+2n} 0.2n 0.2n {period-0.2n} {2*period})
 bchop chop_s 0 v = v(chop_run) * (time < {tchop_stop} ? 1 : 0)
 rchop chop_s chop 200
-vy y_s 0 pulse(0 {vdd} {tclk+3*period+10n} 0.2n 0.2n {2*period-0.2n} {4*period})
+vy y_s 0 pulse({invert*vdd} {(1-invert)*vdd} {tclk+3*period+10n} 0.2n 0.2n {2*period-0.2n} {4*period})
 ry y_s y 200
 
 * BLOCKS
@@ -68,5 +72,11 @@ set wr_vecnames
 save v(x1p) v(x1n) v(p1) v(p2d) v(int_reset)
 run
 wrdata offset.dat v(x1p) v(x1n) v(p1) v(p2d) v(int_reset)
+if patterns > 1
+  alterparam invert=1
+  reset
+  run
+  wrdata offset_inverted.dat v(x1p) v(x1n) v(p1) v(p2d) v(int_reset)
+end
 .endc
 .end

@@ -50,22 +50,24 @@ Xs s_in s_out s_on s_on_b s_off vdd 0 bootswitch
 set noaskquit
 
 * STRESS AT THIS CORNER
-save v(s_in) v(s_out) v(s_on) v(s_on_b) v(vdd) v(xs.gate) v(xs.top) v(xs.bottom) v(xs.pass) v(xs.mid)
+save v(s_in) v(s_out) v(s_on) v(s_on_b) v(s_off) v(vdd) v(xs.gate) v(xs.top) v(xs.bottom) v(xs.pass) v(xs.mid) v(xs.stack)
 tran 0.05n 4.1u 0.2u
 let vin = v(s_in)
 let vout = v(s_out)
 let von = v(s_on)
 let vonb = v(s_on_b)
+let voff = v(s_off)
 let vsup = v(vdd)
 let vg = v(xs.gate)
 let vt = v(xs.top)
 let vbt = v(xs.bottom)
 let vps = v(xs.pass)
 let vm = v(xs.mid)
+let vst = v(xs.stack)
 
 * gate oxide of every device, gate against source and drain
 let oxide_v = 0
-foreach pair vg-vin vg-vout vg-vt vg-vsup vonb-vbt vps-vg vps-vt vg-vbt von-vps von-vbt von-vsup vsup-vg vsup-vm vonb-vm vonb-vsup
+foreach pair vg-vin vg-vout vg-vt vg-vsup voff-vbt voff vps-vg vps-vt vg-vbt vg-vps von-vps von-vbt von-vsup vt-vg vt-vst vsup-vst vsup-vm vonb-vm vonb vonb-vsup
   let peak = vecmax(abs($pair))
   echo "pair $pair $&peak"
   let oxide_v = oxide_v*(oxide_v ge peak) + peak*(oxide_v lt peak)
@@ -83,17 +85,20 @@ echo "stress_junction_v = $&junction_v"
 
 * drain to source
 let channel_v = 0
-foreach pair vin-vout vt-vsup vbt-vin vps-vbt vg-vm vm vm-vsup
+foreach pair vin-vout vt-vsup vbt vg-vt vbt-vin vps-vbt vps-vsup vg-vst vst-vm vm vm-vsup
   let peak = vecmax(abs($pair))
   echo "pair $pair $&peak"
   let channel_v = channel_v*(channel_v ge peak) + peak*(channel_v lt peak)
 end
 echo "stress_channel_v = $&channel_v"
 
-* The gate node reaches v(in)+vdd, which the XM8 drain junction and the
-* n-wells of XM1 and XM3 see against the substrate.
-let substrate_v = vecmax(vg)
+* The gate node and the top plate reach v(in)+vdd, which the drain junction
+* of XM8 and the n-well of XM1 and XM3 see against the substrate. The source
+* junction of XM8 and the drain junction of XM11 (stack) see less.
+let substrate_v = vecmax(vg)*(vecmax(vg) ge vecmax(vt)) + vecmax(vt)*(vecmax(vg) lt vecmax(vt))
+let stack_v = vecmax(vst)
 echo "stress_substrate_v = $&substrate_v"
+echo "stress_stack_v = $&stack_v"
 
 * overdrive at the end of an on phase, input high and low
 let overdrive = vg-vin

@@ -4,7 +4,7 @@
 set bootswitch_sizes {
     XMS  {type nfet_01v8_lvt w 1    l 0.15 fingers 1}
     XM1  {type pfet_01v8     w 0.42 l 0.15 fingers 1}
-    XM2  {type nfet_01v8     w 2    l 0.15 fingers 1}
+    XM2  {type nfet_01v8     w 0.42 l 0.15 fingers 1}
     XM3  {type pfet_01v8     w 0.84 l 0.15 fingers 1}
     XM4  {type nfet_01v8     w 0.84 l 0.15 fingers 1}
     XM5  {type nfet_01v8     w 0.42 l 0.15 fingers 1}
@@ -13,6 +13,7 @@ set bootswitch_sizes {
     XM8  {type nfet_01v8     w 0.42 l 0.15 fingers 1}
     XM9  {type nfet_01v8     w 0.42 l 0.15 fingers 1}
     XM10 {type pfet_01v8     w 0.42 l 0.15 fingers 1}
+    XM11 {type nfet_01v8     w 0.42 l 0.15 fingers 1}
     XCB  {type cap_mim_m3_1  w 8    l 8}
 }
 
@@ -376,8 +377,14 @@ proc lay::build {cell rows options} {
             set lo2 [expr {min($y2, $track_y($k2,$net2))}]
             set hi2 [expr {max($y2, $track_y($k2,$net2))}]
             if {$net1 eq $net2} {
-                # Close stubs of one net are merged to avoid a notch
-                paintbox m1 $x1 [expr {max($lo1, $lo2)}] $x2 [expr {min($hi1, $hi2)}]
+                # Close stubs of one net are merged to avoid a notch. Each stub
+                # runs 0.18 um past its track, so an up and a down stub still
+                # meet there.
+                set end1 [expr {$dir1 eq "up" ? $hi1 + 0.18 : $lo1 - 0.18}]
+                set end2 [expr {$dir2 eq "up" ? $hi2 + 0.18 : $lo2 - 0.18}]
+                set merge_lo [expr {max(min($lo1, $end1), min($lo2, $end2))}]
+                set merge_hi [expr {min(max($hi1, $end1), max($hi2, $end2))}]
+                paintbox m1 $x1 $merge_lo $x2 $merge_hi
                 continue
             }
             if {$lo1 < $hi2 + 0.5 && $lo2 < $hi1 + 0.5} {
@@ -538,7 +545,8 @@ proc bootswitch_draw {} {
         XM4  {gate gate sd {bottom in}}
         XM5  {gate gate sd {pass bottom}}
         XM6  {gate on   sd {pass bottom}}
-        XM8  {gate vdd  sd {gate mid}}
+        XM8  {gate top  sd {gate stack}}
+        XM11 {gate vdd  sd {stack mid}}
         XM9  {gate on_b sd {mid vss}}
         XM1  {gate gate sd {top vdd}}
         XM3  {gate pass sd {gate top}}
@@ -546,7 +554,7 @@ proc bootswitch_draw {} {
         XM10 {gate on_b sd {mid vdd}}
     }
     set groups {
-        {psub vss {XMS XM4 XM5 XM6 XM2 XM9 XM8}}
+        {psub vss {XMS XM4 XM5 XM6 XM2 XM9 XM11 XM8}}
         {nwell top {XM1 XM3}}
         {nwell vdd {XM7 XM10}}
     }

@@ -7,7 +7,13 @@ namespace eval int1 {
         cl_p {x1p vss}    cl_n {x1n vss}
         dummy {vss vss}
     }
-    variable trunk_order {vss bp_p bp_n x1p x1n tp_p tp_n s_p s_n}
+    # Trunk columns either side of the array, innermost first. Nets that share
+    # a column use it over rows that do not overlap.
+    variable columns {
+        left  {{s_p s_n} vss x1p x1n tp_p tp_n bp_p bp_n}
+        right {x1n x1p tp_n tp_p bp_n bp_p vss s_n vss s_p vss}
+    }
+    variable links {s_p 3.2 s_n -3.2}  ;# summing-node tracks over the centre row
 }
 
 # GEOMETRY HELPERS
@@ -50,86 +56,41 @@ proc int1::device_cell {cell model params} {
     sky130::${model}_draw [dict merge [sky130::${model}_defaults] $params]
 }
 
+
 # UNIT PATTERN
-# Every capacitor side gets its units in point-symmetric pairs around the
-# centre cell, dealt out nearest first, so all of them share the centroid.
-# An odd count takes a triple (-2,0) (1,1) (1,-1), mirrored on the n side.
+# Integrating units fill the four half rows next to the centre row, p side
+# upper left and lower right, so every summing-node track runs over units of
+# its own net only. Sampling and load units sit in the rows next to the dummy
+# ring, the load units on the inner side so that they can leave through the
+# ring. The centre row and centre column are dummies. Each half of the grid is
+# the point image of the other, so every capacitor keeps its centroid at the
+# centre cell.
 proc int1::pattern {counts} {
-    set total 0
-    set odd {}
-    dict for {cap count} $counts {
-        incr total [expr {2 * $count}]
-        if {$count % 2} {lappend odd $cap}
+    set ci [dict get $counts ci]
+    set cs [dict get $counts cs]
+    set cl [dict get $counts cl]
+    if {$ci % 4 || $cs % 2 || $cl % 2 || $cs != $cl} {
+        error "the unit pattern needs Ci1 in fours and equal even Cs1 and load counts"
     }
-    if {[llength $odd] > 1} {error "only one capacitor may have an odd unit count"}
+    set half [expr {$ci / 4}]
+    if {$half != $cs} {error "the unit pattern needs $half sampling and load units a side"}
+    set cols [expr {2 * $half + 3}]
+    set centre [expr {$half + 1}]
+    set edge [expr {$cs / 2}]
 
-    set best {}
-    for {set cols [expr {$odd eq "" ? 3 : 5}]} {$cols * $cols <= 4 * $total} {incr cols 2} {
-        set rows $cols
-        while {$rows * $cols < $total + 1} {incr rows 2}
-        if {$rows > 2 * $cols + 1} continue
-        set score [list [expr {$rows * $cols}] [expr {$rows - $cols}]]
-        if {$best eq "" || [lindex $score 0] < [lindex $best 0]
-            || ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] < [lindex $best 1])} {
-            set best [list {*}$score $rows $cols]
-        }
+    # Centre row outwards, then the lower half as the point image
+    set upper [list [lrepeat $cols dummy]]
+    foreach row {1 2} {
+        lappend upper [concat dummy [lrepeat $half ci_p] dummy [lrepeat $half ci_n] dummy]
     }
-    lassign $best - - rows cols
-    set half_x [expr {($cols - 1) / 2}]
-    set half_y [expr {($rows - 1) / 2}]
-
-    set map [dict create]
-    set need [dict create]
-    dict for {cap count} $counts {
-        foreach side {p n} {dict set need ${cap}_$side [expr {($count - 3 * ($count % 2)) / 2}]}
-    }
-    if {$odd ne ""} {
-        foreach {x y} {-2 0 1 1 1 -1} {
-            dict set map "$x $y" ${odd}_p
-            dict set map "[expr {-$x}] $y" ${odd}_n
-        }
-    }
-
-    set pairs {}
-    for {set y 0} {$y <= $half_y} {incr y} {
-        for {set x -$half_x} {$x <= $half_x} {incr x} {
-            if {$y == 0 && $x <= 0} continue
-            if {[dict exists $map "$x $y"]} continue
-            lappend pairs [list [expr {$x * $x + $y * $y}] [expr {atan2($y, $x)}] $x $y]
-        }
-    }
-    set pairs [lsort -real -index 1 $pairs]
-    set pairs [lsort -integer -index 0 $pairs]
-
-    set given [dict map {side count} $need {expr 0}]
-    foreach pair $pairs {
-        lassign $pair - - x y
-        set pick dummy
-        set most 0.0
-        dict for {side count} $need {
-            if {$count == 0} continue
-            set left [expr {double($count - [dict get $given $side]) / $count}]
-            if {$left > $most} {
-                set most $left
-                set pick $side
-            }
-        }
-        if {$pick ne "dummy"} {dict incr given $pick}
-        dict set map "$x $y" $pick
-        dict set map "[expr {-$x}] [expr {-$y}]" $pick
-    }
+    lappend upper [concat dummy [lrepeat $edge cs_p] [lrepeat $edge cl_p] dummy \
+        [lrepeat $edge cl_n] [lrepeat $edge cs_n] dummy]
+    lappend upper [lrepeat $cols dummy]
 
     # Full grid with the dummy ring, bottom row first
     set grid {}
-    for {set row 0} {$row < $rows + 2} {incr row} {
-        set line {}
-        for {set col 0} {$col < $cols + 2} {incr col} {
-            set key "[expr {$col - $half_x - 1}] [expr {$row - $half_y - 1}]"
-            lappend line [expr {[dict exists $map $key] ? [dict get $map $key] : "dummy"}]
-        }
-        lappend grid $line
-    }
-    return $grid
+    foreach line [lreverse [lrange $upper 1 end]] {lappend grid [lreverse $line]}
+    return [concat $grid $upper]
 }
 
 proc int1::pattern_text {grid} {
@@ -142,90 +103,156 @@ proc int1::pattern_text {grid} {
 }
 
 # ARRAY
-# Top plates land on met5 tracks over each row through via4, bottom plates on
-# met2 tracks under it through via2 beside the plate. Tracks run right to met4
-# trunks, one a net. Returns the trunk x of every net and the array's extent.
+# Top plates land on met5 through via4, bottom plates on met2 through via2
+# beside the plate. A half row runs its tracks out to met4 columns on its own
+# side of the array. Load units leave through the dummy ring, their top plates
+# on met5 and their bottom plates on met2 straight into a ring unit. The
+# summing nodes cross over the centre row between vss tracks, so the left
+# column carries them over the rows of their own units only. Returns the
+# columns that must reach the bus, the right-hand summing-node columns and the
+# array's extent.
 proc int1::cap_array {x0 y0 counts} {
     variable pitch
     variable unit_w
     variable caps
-    variable trunk_order
+    variable columns
+    variable links
 
     device_cell int1_capunit sky130_fd_pr__cap_mim_m3_1 [list w $unit_w l $unit_w]
     load integrator1 -silent
 
     set grid [pattern $counts]
+    set rows [llength $grid]
     set cols [llength [lindex $grid 0]]
-    set right [expr {$x0 + ($cols - 1) * $pitch + 8.76}]
-    set index 0
-    foreach net $trunk_order {
-        dict set trunk $net [expr {$right + 3.0 + 2.4 * $index}]
-        incr index
+    set middle_row [expr {($rows - 1) / 2}]
+    set middle_col [expr {($cols - 1) / 2}]
+    set x_left [expr {$x0 - 8.76}]
+    set x_right [expr {$x0 + ($cols - 1) * $pitch + 8.76}]
+
+    # Column positions
+    set where [dict create]
+    foreach side {left right} edge [list $x_left $x_right] sign {-1 1} {
+        set index 0
+        foreach nets [dict get $columns $side] {
+            set xc [expr {$edge + $sign * (3.0 + 2.4 * $index)}]
+            dict set column_x $side,$index $xc
+            foreach net $nets {
+                if {![dict exists $where $side,$net]} {dict set where $side,$net $index}
+            }
+            incr index
+        }
     }
 
-    set row 0
-    foreach line $grid {
+    # Units, dummy ties and the tracks each half row needs
+    set tracks [dict create]
+    for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$y0 + $row * $pitch}]
-        set tops {}
-        set bottoms {}
-        foreach name $line {
-            lassign [dict get $caps $name] top bottom
-            if {$name ne "dummy"} {lappend tops $top}
-            lappend bottoms $bottom
-        }
-        set tops [lmap net $trunk_order {expr {$net in $tops ? $net : [continue]}}]
-        set bottoms [lmap net $trunk_order {expr {$net in $bottoms ? $net : [continue]}}]
-        set offset5 [dict create]
-        set offset2 [dict create]
-        foreach net $tops k [lsearch -all $tops *] {
-            dict set offset5 $net [expr {($k - ([llength $tops] - 1) / 2.0) * 3.2}]
-        }
-        foreach net $bottoms k [lsearch -all $bottoms *] {
-            dict set offset2 $net [expr {($k - ([llength $bottoms] - 1) / 2.0) * 1.6}]
-        }
-
-        set start [dict create]
-        set col 0
-        foreach name $line {
+        set line [lindex $grid $row]
+        for {set col 0} {$col < $cols} {incr col} {
             set x [expr {$x0 + $col * $pitch}]
+            set name [lindex $line $col]
             place int1_capunit $x $y
-            lassign [dict get $caps $name] top bottom
             if {$name eq "dummy"} {
                 rect m4 [expr {$x + 6.5}] [expr {$y - 2.0}] [expr {$x + 8.74}] [expr {$y + 2.0}]
-            } else {
-                square via4 [expr {$x - 0.73}] [expr {$y + [dict get $offset5 $top]}] 1.18
-                if {![dict exists $start m5,$top]} {dict set start m5,$top [expr {$x - 1.53}]}
+                if {$col + 1 < $cols && [lindex $line [expr {$col + 1}]] eq "dummy"} {
+                    rect m4 [expr {$x + 8.5}] [expr {$y - 2.0}] [expr {$x + $pitch - 8.0}] [expr {$y + 2.0}]
+                }
+                if {$row + 1 < $rows && [lindex $grid [expr {$row + 1}] $col] eq "dummy"} {
+                    rect m4 [expr {$x - 2.0}] [expr {$y + 7.0}] [expr {$x + 2.0}] [expr {$y + $pitch - 7.0}]
+                }
+                continue
             }
-            set yb [expr {$y + [dict get $offset2 $bottom]}]
-            square via2 [expr {$x + 7.45}] $yb 0.30
-            if {![dict exists $start m2,$bottom]} {dict set start m2,$bottom [expr {$x + 7.2}]}
-            incr col
-        }
 
-        dict for {key x1} $start {
-            lassign [split $key ,] layer net
-            set xt [dict get $trunk $net]
-            if {$layer eq "m5"} {
-                set yt [expr {$y + [dict get $offset5 $net]}]
-                rect m5 $x1 [expr {$yt - 0.8}] [expr {$xt + 0.8}] [expr {$yt + 0.8}]
-                vias $xt $yt 4 5
+            lassign [dict get $caps $name] top bottom
+            set side [expr {$col < $middle_col ? "left" : "right"}]
+            set xv [expr {$x - 0.73}]
+            set xb [expr {$x + 7.45}]
+            square via4 $xv $y 1.18
+            square via2 $xb $y 0.30
+            if {[string match cl_* $name]} {
+                set yr [expr {$y + ($row > $middle_row ? $pitch : -$pitch)}]
+                set out [expr {$yr > $y ? 1 : -1}]
+                rect m5 [expr {$xv - 0.8}] [expr {$y - 0.8 * $out}] [expr {$xv + 0.8}] $yr
+                dict lappend tracks $side,$top,m5,$yr $xv
+                rect m2 [expr {$xb - 0.2}] [expr {$y - 0.25 * $out}] [expr {$xb + 0.2}] [expr {$yr + 0.25 * $out}]
+                square via2 $xb $yr 0.30
             } else {
-                set yt [expr {$y + [dict get $offset2 $net]}]
-                rect m2 $x1 [expr {$yt - 0.2}] [expr {$xt + 0.25}] [expr {$yt + 0.2}]
-                vias $xt $yt 2 4
+                dict lappend tracks $side,$top,m5,$y $xv
+                dict lappend tracks $side,$bottom,m2,$y $xb
             }
-            dict lappend reach $net $yt
         }
-        incr row
     }
 
-    dict for {net ys} $reach {
-        set xt [dict get $trunk $net]
-        rect m4 [expr {$xt - 0.8}] [expr {$y0 - $pitch / 2}] [expr {$xt + 0.8}] \
-            [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    # Tracks out to the columns
+    set reach [dict create]
+    dict for {key xs} $tracks {
+        lassign [split $key ,] side net layer y
+        set index [dict get $where $side,$net]
+        set xc [dict get $column_x $side,$index]
+        set inner [expr {$side eq "left" ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+        set sign [expr {$side eq "left" ? 1 : -1}]
+        if {$layer eq "m5"} {
+            rect m5 [expr {$inner + 0.8 * $sign}] [expr {$y - 0.8}] $xc [expr {$y + 0.8}]
+            vias $xc $y 4 5
+        } else {
+            rect m2 [expr {$inner + 0.25 * $sign}] [expr {$y - 0.2}] [expr {$xc - 0.25 * $sign}] [expr {$y + 0.2}]
+            vias $xc $y 2 4
+        }
+        dict lappend reach $side,$index,$net $y
     }
-    set top [expr {$y0 + ([llength $grid] - 1) * $pitch + 8.03}]
-    return [dict create trunk $trunk grid $grid left [expr {$x0 - 8.76}] \
-        right [expr {[dict get $trunk [lindex $trunk_order end]] + 0.8}] \
-        bottom [expr {$y0 - 8.03}] top $top]
+
+    # Centre row crossing, summing nodes either side of a vss track
+    set ym [expr {$y0 + $middle_row * $pitch}]
+    dict for {net offset} $links {
+        set y [expr {$ym + $offset}]
+        set x1 [dict get $column_x left,[dict get $where left,$net]]
+        set x2 [dict get $column_x right,[dict get $where right,$net]]
+        rect m5 $x1 [expr {$y - 0.8}] $x2 [expr {$y + 0.8}]
+        vias $x1 $y 4 5
+        vias $x2 $y 4 5
+        dict lappend reach left,[dict get $where left,$net],$net $y
+        dict lappend reach right,[dict get $where right,$net],$net $y
+    }
+    set shields [lsearch -all [dict get $columns right] vss]
+    set x_shield [dict get $column_x right,[lindex $shields end]]
+    rect m5 [dict get $column_x left,0] [expr {$ym - 0.8}] [expr {$x_shield + 0.8}] [expr {$ym + 0.8}]
+    for {set col 0} {$col < $cols} {incr col} {
+        square via4 [expr {$x0 + $col * $pitch - 0.73}] $ym 1.18
+    }
+
+    # The shields beside the summing-node columns run as high as those do
+    set top_s [tcl::mathfunc::max {*}[concat {*}[dict values [dict filter $reach key right,*,s_*]]]]
+    foreach index $shields {
+        vias [dict get $column_x right,$index] $ym 4 5
+        dict lappend reach right,$index,vss $ym $top_s
+    }
+
+    # Dummy ring to the left vss column at its bottom and top rows
+    set index [dict get $where left,vss]
+    set xc [dict get $column_x left,$index]
+    foreach row [list 0 [expr {$rows - 1}]] {
+        set y [expr {$y0 + $row * $pitch}]
+        rect m4 [expr {$xc - 0.8}] [expr {$y - 2.0}] [expr {$x0 - 8.0}] [expr {$y + 2.0}]
+        dict lappend reach left,$index,vss $y
+    }
+
+    # Columns, and the ones the bus must reach
+    set drops {}
+    set taps [dict create]
+    dict for {key ys} $reach {
+        lassign [split $key ,] side index net
+        set xc [dict get $column_x $side,$index]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
+        rect m4 [expr {$xc - 0.8}] $low [expr {$xc + 0.8}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+        if {$side eq "left" && [llength [lindex [dict get $columns left] $index]] > 1} continue
+        lappend drops [list $net $xc $low]
+        if {$side eq "right" && [string match s_* $net]} {dict set taps $net $xc}
+    }
+
+    set last [expr {[llength [dict get $columns right]] - 1}]
+    set first [expr {[llength [dict get $columns left]] - 1}]
+    return [dict create grid $grid drops $drops taps $taps \
+        left [expr {[dict get $column_x left,$first] - 0.8}] \
+        right [expr {[dict get $column_x right,$last] + 0.8}] \
+        bottom [expr {$y0 - 8.03}] top [expr {$y0 + ($rows - 1) * $pitch + 8.03}]]
 }

@@ -8,9 +8,11 @@ namespace eval int1 {
     variable ports {inp inn x1p x1n vrefp vrefn vcm vcmi ibias p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
         dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd vss}
 
-    # Bus tracks bottom up, wide ones for the supplies
-    variable bus {vss vdd p1 p2 dy dy_b dyn dyn_b rst rst_b vcmi vrefp vrefn tp_p tp_n bp_p bp_n
-        x1p x1n s_p s_n inp inn p1d p1d_b p2d p2d_b vcm ibias p1_b p2_b cha cha_b chb chb_b}
+    # Bus tracks bottom up, wide ones for the supplies. The summing nodes sit
+    # between the supplies, and each plate net has the same kind of neighbours
+    # as its partner on the other side.
+    variable bus {vss s_p vdd s_n vcmi p1 p2 dy dy_b dyn dyn_b bp_p vrefp tp_p rst tp_n vrefn bp_n
+        rst_b x1p vcm x1n inp inn p1d p1d_b p2d p2d_b ibias p1_b p2_b cha cha_b chb chb_b}
     variable wide {vss 2.0 vdd 2.0}
 
     # Switch row left to right: cell, left terminal, gate, right terminal
@@ -145,8 +147,8 @@ proc int1::side_pin {net x y dx} {
 }
 
 # BUILD
-# The array and its trunks sit above the bus, and every other cell hangs below
-# it, so that no two met2 stubs share a column.
+# The array, its columns and the OTA sit above the bus, and the switches hang
+# below it, so that no two met2 stubs share a column.
 proc int1::build {} {
     variable counts
     variable bus
@@ -169,41 +171,54 @@ proc int1::build {} {
 
     load integrator1
     set array [cap_array 0 [expr {[bus_top] + 12.0}] $counts]
-    dict for {net xt} [dict get $array trunk] {
-        rect m4 [expr {$xt - 0.8}] [bus_y $net] [expr {$xt + 0.8}] [expr {[dict get $array bottom] + 1.0}]
+    foreach drop [dict get $array drops] {
+        lassign $drop net xt yt
+        rect m4 [expr {$xt - 0.8}] [bus_y $net] [expr {$xt + 0.8}] [expr {$yt + 0.1}]
         vias $xt [bus_y $net] 3 4
         dict lappend reach $net $xt
     }
-    set x [switch_row 30.0 -4.0]
-
-    # Sampling switches either side of the OTA, turned upside down so that
-    # their pins face the bus
-    set flipped [dict map {name position} $boot_pins {list [lindex $position 0] [expr {-[lindex $position 1]}]}]
-    set sides [dict create p [expr {$x + 6.0}]]
-    set xo [expr {$x + [dict get $boot width] + 12.0}]
-    set right [expr {$xo + [dict get $ota width]}]
-    dict set sides n [expr {$right + 6.0}]
-    dict for {side xb} $sides {
-        place bootswitch $xb -6.0 v
-        edge_pins $xb -6.0 $flipped [list in in$side out bp_$side on p1d on_b p1d_b off p2 vdd vdd vss vss] up
-    }
 
     # OTA
-    # The positive summing node drives the inverting input. Of each pin pair on
-    # a side edge, the lower one turns up farther out.
-    set yo [expr {-6.0 - [dict get $ota height]}]
-    place ota1 $xo $yo
+    # It stands right of the array above the bus, upside down, so that its
+    # inputs face the summing-node columns and its control pins face the bus.
+    set xo [expr {[dict get $array right] + 4.0}]
+    set yo [expr {[bus_top] + 6.0 + [dict get $ota height]}]
+
+    # Switch row just short of the OTA's pins, close to the summing-node
+    # columns so that their bus tracks stay short
+    set x0 [expr {$xo - 51.0}]
+    switch_row $x0 -4.0
+
+    # Sampling switches left of the row, turned upside down so that their
+    # pins face the bus
+    set flipped [dict map {name position} $boot_pins {list [lindex $position 0] [expr {-[lindex $position 1]}]}]
+    set xb [expr {$x0 - 8.0}]
+    foreach side {n p} {
+        set xb [expr {$xb - [dict get $boot width]}]
+        place bootswitch $xb -6.0 v
+        edge_pins $xb -6.0 $flipped [list in in$side out bp_$side on p1d on_b p1d_b off p2 vdd vdd vss vss] up
+        set xb [expr {$xb - 6.0}]
+    }
+
+    # The positive summing node drives the inverting input
+    set ota_flipped [dict map {name position} $ota_pins {list [lindex $position 0] [expr {-[lindex $position 1]}]}]
+    place ota1 $xo $yo v
     set nets {vcm vcm ibias ibias p1 p1 p1_b p1_b p2 p2 p2_b p2_b cha cha cha_b cha_b
         chb chb chb_b chb_b vdd vdd vss vss}
-    edge_pins $xo $yo [dict filter $ota_pins key {*}[dict keys $nets]] $nets up
-    foreach {pin other net} {inp inn s_n inn inp s_p outp outn x1p outn outp x1n} {
-        lassign [dict get $ota_pins $pin] px py
-        set outer [expr {$py < [lindex [dict get $ota_pins $other] 1]}]
-        if {[string match in* $pin]} {
-            side_pin $net $xo [expr {$yo + $py}] [expr {-2.0 - $outer}]
-        } else {
-            side_pin $net $right [expr {$yo + $py}] [expr {2.0 + $outer}]
-        }
+    edge_pins $xo $yo [dict filter $ota_flipped key {*}[dict keys $nets]] $nets down
+    foreach {pin net} {inp s_n inn s_p} {
+        set y [expr {$yo + [lindex [dict get $ota_flipped $pin] 1]}]
+        set xt [dict get $array taps $net]
+        rect m2 [expr {$xt - 0.25}] [expr {$y - 0.15}] [expr {$xo + 0.3}] [expr {$y + 0.15}]
+        vias $xt $y 2 4
+    }
+
+    # Of the output pair, the upper pin turns down farther out
+    set right [expr {$xo + [dict get $ota width]}]
+    foreach {pin other net} {outp outn x1p outn outp x1n} {
+        set py [lindex [dict get $ota_flipped $pin] 1]
+        set outer [expr {$py > [lindex [dict get $ota_flipped $other] 1]}]
+        side_pin $net $right [expr {$yo + $py}] [expr {2.0 + $outer}]
     }
 
     # Tracks and port labels

@@ -244,13 +244,17 @@ proc measure::error_pct {estimate ideal full_scale} {
 }
 
 # OFFSET
-# Input-referred offset from the integrator's state over whole chopper periods:
-# |x1[N] - x1[0]| / (N * a1).
-proc measure::offset {x1 a1} {
+# Input-referred drift of the integrator's state over whole chopper periods,
+# (x1[N] - x1[0]) / (N * a1), signed, and the offset as its magnitude.
+proc measure::drift {x1 a1} {
     set count [expr {[llength $x1] - 1}]
     if {$count < 1} { error "need at least two x1 samples" }
     if {$a1 <= 0} { error "a1 must be positive" }
-    return [expr {abs([lindex $x1 end] - [lindex $x1 0]) / ($count * $a1)}]
+    return [expr {([lindex $x1 end] - [lindex $x1 0]) / ($count * $a1)}]
+}
+
+proc measure::offset {x1 a1} {
+    return [expr {abs([drift $x1 $a1])}]
 }
 
 # WORST CASE

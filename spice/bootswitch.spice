@@ -11,7 +11,7 @@ XM1 top gate vdd top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * The plate is pulled down by the next phase (off), not by on_b, so it is
 * released before turn-on and never fights XM4 while the gate is still high.
 * With on_b, every turn-off pulled the in node toward vss for about 0.2 ns.
-XM2 bottom off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, charges the top plate within the next phase
+XM2 bottom off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, less kick when off falls
 
 * BOOST WHILE ON
 XM3 gate pass top top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ the gate node is only about 10 fF
@@ -21,8 +21,11 @@ XM6 pass on bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XM7 pass on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds XM3 off while off
 
 * GATE DISCHARGE
-* XM8 keeps the gate node, which reaches v(in)+vdd, off the drain of XM9.
-XM8 gate vdd mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cascode, gate off in 0.2 ns
-XM9 mid on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, XM8 sets the speed
-XM10 mid on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks mid at vdd, so XM8 sees only v(in) while on
+* XM8 takes its gate from the top plate, so at turn-off it follows the gate
+* node down and the drop from v(in)+vdd is shared with XM11. With one cascode
+* gated by vdd, it saw v(in)+vt from drain to source until the gate had fallen.
+XM8 gate top stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ upper cascode
+XM11 stack vdd mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lower cascode
+XM9 mid on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate off in 0.2 ns
+XM10 mid on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks mid at vdd while on
 .ends bootswitch

@@ -103,6 +103,7 @@ check "offset, pattern +1 +1 -1 -1 leaks into the figure" {
     expr {[measure::offset [leaky_trace 0.0 562 {1 1 -1 -1} 32] 0.25] * 1e6 > 100.0}
 } 1
 check_error "offset, one sample" {measure::offset {0.1} 0.25} "need at least two*"
+check "drift keeps its sign" {expr {[measure::drift [leaky_trace -300e-6 562 {1 -1 -1 1} 32] 0.25] * 1e6}} -300.0 15.0
 
 # WORST
 check "max, rising order" {measure::worst {1 2 3} max} 3
@@ -371,14 +372,13 @@ check_error "post script, simulator log without timepoints" {exec tclsh $post [f
 # OFFSET POST SCRIPT
 # A synthetic offset run: leaky integrator at A = 562 with -300 uV over the
 # 32 chopped cycles and +800 uV over the 16 cycles after chopping stops.
-proc synthetic_offset {path chopped raw} {
+proc synthetic_offset {path chopped raw {pattern {1 -1 -1 1}}} {
     set period 195.3125e-9
     set vdd 1.8
     set a1 0.25
     set x1 0.0
     set rows [list "time v(x1p) v(x1n) v(p1) v(p2d) v(int_reset)"]
     set release [expr {2.0 * $period + 1e-9}]
-    set pattern {1 -1 -1 1}
     for {set n 0} {$n < 54} {incr n} {
         set counted [expr {$n - 2}]
         set offset [expr {$counted < 32 ? $chopped : $raw}]
@@ -401,6 +401,18 @@ set output ""
 check "offset post script runs" {set output [exec tclsh $offset_post [file join $work offset]]; string length $output} 1 1e9
 check "offset post script, chopped -300 uV reads 300 uV" {figure $output offset_uv} 300.0 15.0
 check "offset post script, raw +800 uV" {figure $output raw_offset_uv} 800.0 40.0
+check_error "offset post script, one pattern prints no difference" {figure $output pattern_difference_uv} "no pattern_difference_uv*"
+synthetic_offset [file join $work offset offset_inverted.dat] -300e-6 800e-6 {-1 1 1 -1}
+set output [exec tclsh $offset_post [file join $work offset]]
+check "offset post script, inverted pattern reads the same offset" {figure $output pattern_difference_uv} 0.0 15.0
+synthetic_offset [file join $work offset offset_inverted.dat] 300e-6 800e-6 {-1 1 1 -1}
+check "offset post script, an offset that flips with the pattern" {
+    figure [exec tclsh $offset_post [file join $work offset]] pattern_difference_uv
+} 600.0 30.0
+synthetic_offset [file join $work offset offset_inverted.dat] -100e-6 800e-6 {-1 1 1 -1}
+check "offset post script, inverted pattern 200 uV lower" {
+    figure [exec tclsh $offset_post [file join $work offset]] pattern_difference_uv
+} 200.0 15.0
 file mkdir [file join $work offset_empty]
 check_error "offset post script, missing data" {exec tclsh $offset_post [file join $work offset_empty]} "*cannot read*"
 

@@ -2,34 +2,63 @@
 
 ## Bootstrapped switch
 
-`bootswitch` is a single nfet_01v8_lvt (W/L 1/0.15) whose gate is lifted to v(in)+vdd by a 135 fF MIM capacitor. While `on` is low the capacitor bottom plate is held at vss and the top plate is charged to vdd through a PMOS whose gate is the switch gate. When `on` rises, the top plate is connected to the gate and the bottom plate to the input, so the gate-source voltage stays near vdd at any input level. The gate is discharged through a cascode pair, and the cascode source is parked at vdd while the switch is on so the cascode never sees more than v(in) from drain to source.
+`bootswitch` is a single nfet_01v8_lvt (W/L 1/0.15) whose gate is lifted to v(in)+vdd by a 135 fF MIM capacitor. While the switch is off, the top plate is charged to vdd through XM1 and the bottom plate is held at vss by XM2. When `on` rises, XM6 pulls `pass` down, XM3 connects the top plate to the gate, and XM4 ties the bottom plate to the input, so the gate-source voltage stays near vdd at any input level. XM5 keeps `pass` on the bottom plate for inputs near vdd, where XM6 would no longer conduct.
+
+XM2 is driven by `off`, the next phase, and not by `on_b`. With `on_b` it turned on while the gate was still high and XM4 still tied the plate to the input, so every turn-off pulled `in` toward vss for about 0.2 ns. With `off` the bottom plate floats from turn-off until the next phase rises, and again from the end of that phase until turn-on.
+
+The gate is discharged through three devices in series (XM8, XM11, XM9). XM8 takes its gate from the top plate, so at turn-off it follows the gate node down. XM11 has its gate at vdd, and XM10 parks `mid` at vdd while the switch is on, so XM9 never sees more than vdd. With a single cascode gated by vdd (the previous XM8), the cascode could only conduct once `mid` was below vdd-vt, while its drain was still at v(in)+vdd. It then carried v(in)+vt from drain to source at every turn-off (2.55 V at tt).
+
+`in` must be the driven side. At turn-off the capacitor is pulled down with the gate, and through XM4 it drags an undriven `in` by up to about a volt.
 
 | Port | Direction | Function |
 |------|-----------|----------|
-| in, out | analog | switched terminals, `in` also feeds the bottom plate |
+| in, out | analog | switched terminals, `in` also feeds the bottom plate and must be driven |
 | on | input | conducts while high (p1d in the integrators) |
 | on_b | input | complement of `on` |
+| off | input | next phase, pulls the bottom plate to vss while high, must not overlap `on` |
 | vdd, vss | supply | |
 
-Figures from `tclsh scripts/ron_sweep.tcl CORNER` (benches/switches.sp, stress run with a full-swing input sampled onto 2 pF at 5.12 MHz):
+| Device | Type, W/L (um) | Function |
+|--------|----------------|----------|
+| XMS | nfet_01v8_lvt 1/0.15 | switch |
+| XCB | cap_mim_m3_1 8 x 8 | bootstrap capacitor |
+| XM1 | pfet_01v8 0.42/0.15 | charges the top plate while off |
+| XM2 | nfet_01v8 0.42/0.15 | bottom plate to vss during `off` |
+| XM3 | pfet_01v8 0.84/0.15 | top plate to gate while on |
+| XM4 | nfet_01v8 0.84/0.15 | bottom plate to `in` while on |
+| XM5, XM6 | nfet_01v8 0.42/0.15 | `pass` to the bottom plate while on |
+| XM7 | pfet_01v8 0.42/0.15 | `pass` to vdd while off |
+| XM8 | nfet_01v8 0.42/0.15 | upper discharge cascode, gate on the top plate |
+| XM11 | nfet_01v8 0.42/0.15 | lower discharge cascode, gate at vdd |
+| XM9 | nfet_01v8 0.42/0.15 | discharge switch |
+| XM10 | pfet_01v8 0.42/0.15 | parks `mid` at vdd while on |
+
+XM2 was 2 um wide to limit the bottom-plate undershoot at turn-on while it was driven by `on_b`. It is now off at turn-on, and at minimum width it kicks the floating plate less when `off` falls.
+
+Figures from `tclsh scripts/ron_sweep.tcl CORNER` (benches/switches.sp, stress run with a full-swing input sampled onto 2 pF at 5.12 MHz, `on`, `on_b` and `off` from sources through 1 kohm, `off` rising 2.6 ns after `on` has fallen):
 
 | Figure | ss_cold (1.62 V) | tt (1.8 V) | ff_hot (1.98 V) |
 |--------|------------------|------------|-----------------|
-| Ron, worst over 0.2 V to 1.45 V (tt and ff_hot to 1.6 V, where the sweep ends) | 958 ohm | 909 ohm | 947 ohm |
-| Gate overdrive at 0.2 V / top of range | 1.55 / 1.50 V | 1.72 / 1.66 V | 1.88 / 1.81 V |
-| Turn-off, `on` at 50 % to gate within 0.4 V of the input | 0.20 ns | 0.17 ns | 0.16 ns |
-| Worst gate-to-source/drain voltage | 1.74 V | 1.92 V | 2.04 V |
-| Worst source/drain-to-body voltage | 1.73 V | 1.93 V | 2.04 V |
-| Worst drain-to-source voltage | 1.88 V | 2.11 V | 2.18 V |
-| Gate node against the substrate | 2.92 V | 3.26 V | 3.60 V |
+| Ron, worst over 0.2 V to 1.45 V (tt and ff_hot to 1.6 V, where the sweep ends) | 912 ohm | 879 ohm | 926 ohm |
+| Gate overdrive at 0.2 V / top of range | 1.56 / 1.55 V | 1.74 / 1.72 V | 1.90 / 1.87 V |
+| Turn-off, `on` at 50 % to gate within 0.4 V of the input, worst | 0.21 ns | 0.19 ns | 0.19 ns |
+| Worst gate-to-source/drain voltage (stress_oxide_v) | 1.73 V | 1.87 V | 2.01 V |
+| Worst source/drain-to-body voltage (stress_junction_v) | 1.73 V | 1.87 V | 2.01 V |
+| Worst drain-to-source voltage (stress_channel_v) | 1.73 V | 1.87 V | 2.01 V |
+| Gate node and top plate against the substrate (stress_substrate_v) | 2.97 V | 3.32 V | 3.66 V |
+| `stack` against the substrate (stress_stack_v) | 2.21 V | 2.72 V | 3.26 V |
 
-Ron*C is 1.9 ns with Cs1 (2 pF) and 0.5 ns with Cs2 (0.5 pF) at ss_cold, against the 9 ns limit.
+XM8 now carries at most 1.32 V from drain to source and XM11 at most 1.66 V (pairs vg-vst and vst-vm in build/ron_sweep/CORNER.log). Before XM11 was added, the same command gave 2.40 V, 2.55 V and 2.55 V on XM8 at ss_cold, tt and ff_hot. Ron*C is 1.8 ns with Cs1 (2 pF) and 0.5 ns with Cs2 (0.5 pF) at ss_cold, against the 9 ns limit.
+
+### Voltage limits
+
+The kit on this machine (sky130A under $PDK_ROOT) has no document that gives operating or reliability limits for the 1.8 V devices. There is no device or design-rule manual, only models, decks and symbol libraries. We therefore hold every terminal pair of a 1.8 V device to 1.98 V, the highest supply of the specification, transients included. The only gate-oxide figures in the kit are the disabled SOA checks in the model of the thin-oxide varactor (cap_var_lvt), whose oxide (4.26 nm) matches that of nfet_01v8 (4.15 nm). They flag more than 2.071 V for over 100 ns, more than 2.161 V for over 20 ns and more than 2.301 V at any time. These figures come from a model card and are not a rating.
 
 Open points on stress:
 
-- The gate-oxide and junction peaks exceed vdd by 0.06 V to 0.12 V for a few hundred picoseconds at turn-on. The `pass` node and the bottom plate dip below vss while the bottom plate floats, before XM4 ties it to the input. Widening XM2 from 0.42 um to 2 um and adding XM10 brought the peak down from 1.95 V to 1.74 V at ss_cold.
-- The 2.18 V drain-to-source peak is on the cascode XM8 at turn-off, when XM9 pulls its source down before the gate node has fallen. A weaker XM9 or a delayed `on_b` for it should bring this under vdd. This has not been tried yet.
-- The gate node reaches v(in)+vdd, which the drain junction of XM8 and the n-wells of XM1 and XM3 (tied to the top plate) see against the substrate. Every bootstrapped switch has this. We have not yet checked the rating of those junctions in the kit documentation.
+- At ff_hot, a few nodes exceed 1.98 V by up to 34 mV at the edges (stress_oxide_v 2.014 V, stress_junction_v 2.014 V, stress_channel_v 2.013 V). `pass` and `mid` are inverter outputs of `on` and `on_b` and overshoot vdd by Miller coupling when their inputs switch. The top plate rises 30 mV above vdd at turn-on, when XM6 shares the charge of `pass` with the floating bottom plate, and the floating plate dips 25 mV below vss when `off` falls. These peaks stay below the varactor SOA figure of 2.071 V. At ss_cold and tt every pair stays below 1.98 V.
+- The gate node and the top plate reach v(in)+vdd, up to 3.66 V at ff_hot. The drain junction of XM8 and the n-well of XM1 and XM3 see this against the substrate, and `stack` (source of XM8, drain of XM11) sees up to 3.26 V. These are n+ to p-well and n-well to p-substrate junctions, not oxide. No document on this machine rates them for a 1.8 V device. The kit models the same n+ to p-well junction as the 5.5 V diode sky130_fd_pr__diode_pw2nd_05v5, with a breakdown of 11.7 V. Every bootstrapped switch has these junctions.
+- The gate-to-bulk voltage of XMS, XM4, XM5 and XM8 reaches the same 3.66 V. Their channels are inverted while the gate is boosted, so the oxide carries the gate-to-source and gate-to-drain voltages listed above and the rest drops across the depletion layer under the channel. We do not count this as an oxide excess.
 
 ## Clock generator
 
@@ -94,7 +123,7 @@ The bench uses a 50 ps transient step. With 20 ps, ngspice stopped at the clk fa
 | pfet 6/0.15, 2 pF, vcm+0.5 V | 1502 ohm | 3.00 ns | 979 ohm | 1.96 ns |
 | pfet 6/0.15, 0.2 pF, vdd-0.25 V | 1244 ohm | 0.25 ns | 750 ohm | 0.15 ns |
 | transmission gate, 0.1 pF, vcm +/- 0.1 V | 325 kohm | 32.5 ns, fails | 5.7 kohm | 0.57 ns |
-| bootswitch, 2 pF, whole range | 958 ohm | 1.92 ns | 909 ohm | 1.82 ns |
-| bootswitch, 0.5 pF, whole range | 958 ohm | 0.48 ns | 909 ohm | 0.45 ns |
+| bootswitch, 2 pF, whole range | 912 ohm | 1.82 ns | 879 ohm | 1.76 ns |
+| bootswitch, 0.5 pF, whole range | 912 ohm | 0.46 ns | 879 ohm | 0.44 ns |
 
 At ss_cold the transmission gate has a dead band around vcm (28 kohm at 0.80 V, 325 kohm at 0.90 V). The lvt NMOS alone is already 3.4 kohm at 0.80 V, and the PMOS alone is 420 kohm at 0.90 V. A CMFB switch that sits at vcm must therefore be a `bootswitch`, or the level it switches must be moved below about 0.6 V or above about 1.3 V. The design now has no transmission gate: the CMFB switches at vcm and at the outputs, the x1 and x2 reset shorts and the bottom-plate shorts of integrator 2 are all `bootswitch` cells. The transmission-gate row stays in the sweep to show why.
