@@ -55,7 +55,7 @@ crossings: $(CROSSED_LOGS)
 
 build/crossed/%.log: build/seq/chopper_seq.spice
 	@mkdir -p $(@D)
-	signoff sim sweeps/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	signoff sim sweeps/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
 	  --out build/crossed/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 clean:

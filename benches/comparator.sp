@@ -116,7 +116,7 @@ Cxon xon 0 1.5p
 * The next level is set from the decision just after the trial strobe, and
 * copied to the level in use one cycle later, when that level is not applied.
 Bstep step 0 v = 16m*exp(-0.693147*v(ko))
-Bwin win 0 v = (v(ph) > 30n) && (v(ph) < 90n) ? 1 : 0
+Bwin win 0 v = (v(cyc) > -0.5) && (v(ph) > 30n) && (v(ph) < 90n) ? 1 : 0
 Bupn 0 trial_up_next i = (v(win) > 0.5) && (abs(v(jo) - 1) < 0.5) ?
 + 0.5m*(v(trial_up) + (v(yo) > {vdd/2} ? -v(step) : v(step)) - v(trial_up_next)) : 0
 Bup 0 trial_up i = (v(win) > 0.5) && (abs(v(jo) - 2) < 0.5) ? 0.5m*(v(trial_up_next) - v(trial_up)) : 0
@@ -271,14 +271,15 @@ echo "loop_cm_mv = $&lcm_mv"
 echo "loop_ibias_ua = $&lib"
 
 * OFFSET
-* The last levels lie within 0.03 mV of the trip points.
+* The last levels lie within 0.03 mV of the trip points. Rounding to 1 uV keeps
+* a zero offset from printing as a residue of 1e-5 mV.
 let nend = length(trial_up_next) - 1
 let trip_up = trial_up_next[nend]
 let trip_down = trial_down_next[nend]
-let offset_mv = abs(trip_up + trip_down)/2*1e3
-let hysteresis_mv = abs(trip_up - trip_down)*1e3
-let trip_up_mv = trip_up*1e3
-let trip_down_mv = trip_down*1e3
+let offset_mv = floor(abs(trip_up + trip_down)/2*1e6 + 0.5)/1e3
+let hysteresis_mv = floor(abs(trip_up - trip_down)*1e6 + 0.5)/1e3
+let trip_up_mv = floor(trip_up*1e6 + 0.5)/1e3
+let trip_down_mv = floor(trip_down*1e6 + 0.5)/1e3
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "trip_up_mv = $&trip_up_mv"

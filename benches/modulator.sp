@@ -54,10 +54,10 @@ cdout dout 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset)
-+ v(inp_s) v(inn_s) v(vdd_src) i(vdd)
++ v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd)
 run
 wrdata modulator.dat v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d)
-+ v(xdut.int_reset) v(inp_s) v(inn_s) v(vdd_src) i(vdd)
++ v(xdut.int_reset) v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd)
 rusage all
 .endc
 .end

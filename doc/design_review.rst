@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any circuit existed,
 by reading and hand arithmetic, and a second reading of the plan and the
-specification added four cases (S1 to S4). Each row gives the failing case,
+specification added four cases (S1 to S4). A review of the landed circuit,
+read from the waveforms of a whole CI run, added C1 to C6, and drawing
+integrator 1 added L1. Each row gives the failing case,
 its severity, the fix, and the test or run that covers it. "Now" marks a test
 or run that exists in this tree; "later" marks one that is still on the
 pending list.
@@ -110,3 +112,70 @@ pending list.
      - The bias bench adds a 10 ms ramp and a release from the forced
        zero-current state, and reports the ratio furthest from 1.
      - Now: bias bench at every corner.
+   * - C1
+     - The x1 common mode sat 0.20 to 0.26 V above vdd/2 at every corner, so
+       at ss_cold the x1 reset gate sat in its dead band and reset left x1 at
+       -59 mV.
+     - high
+     - The bootstrapped switch's plate pull-down now runs on the next phase,
+       not on on_b, and OTA1's CMFB output switches take their bootstrap
+       plate from the output again, so no charge leaves ctl each cycle.
+       Half the top current is under CMFB control.
+     - Now: rows int1_cm and int2_cm (at most 50 mV) and int1_start (at most
+       5 mV) of the modulator bench at every corner; a mismatch row on the
+       OTA output common mode.
+   * - C2
+     - x1 was read 1 ns before p2d rises, inside the kick that integrator 2's
+       sampling switches leave when p1d falls, up to 28 mV off.
+     - medium
+     - x1 and y are read 1 ns before p1 falls, the value that Cs2 holds.
+     - Now: test of the reader on a synthetic trace with a 30 mV kick after
+       p1d falls, including on the last counted cycle.
+   * - C3
+     - The modulator bench ran at 91 % of its time-out on a slower machine,
+       and the time-out was set in seconds.
+     - medium
+     - The bench prints its transient iteration and timepoint counts, and its
+       time-out is twice the slowest run seen. Looser step control
+       (trtol 10 and 15) was tried and rejected.
+     - Now: tran_iterations and tran_timepoints at every corner; the solver
+       check against gear and the two CI timings in the simulation-time note.
+   * - C4
+     - The noise estimate had 5 % of margin on the schematic, before any
+       drawn summing-node capacitance.
+     - medium
+     - 2 pF of x1 load a side and sinks at L = 10 took it to 13.1 uVrms at
+       ff_hot on the schematic.
+     - Now: noise row on the extracted integrator 1, in the main
+       configuration and in integrator 1's own.
+   * - C5
+     - y disagreed with the sign of x2 in a few cycles of the loop, which
+       the comparator bench did not reproduce.
+     - medium
+     - The cause is the modulator bench's time step across the latch
+       decision, not the comparator. The loop stays self-consistent, because
+       the DAC uses the same y.
+     - Now: the comparator bench runs a second comparator under the loop's
+       conditions at every corner (row comparator_loop_decisions), and its
+       offset and hysteresis over mismatch.
+   * - C6
+     - Runs the review asked for were still missing: R1 overshoot, R2
+       inverted pattern, R3 second release phase, R5 cascode margin and the
+       -6 dBFS sine; the bootswitch over-voltage and the summing-node
+       leakage at 125 C.
+     - medium
+     - Bootswitch: a second cascode in the gate discharge and a smaller
+       plate pull-down. Leakage: the summing-node common mode is refreshed
+       through Cs1 every phi2.
+     - Now: the offset bench with the pattern inverted (row offset_pattern);
+       the modulator bench prints the summing-node common mode and its drift
+       at every corner. Later (signoff/pending): R1, R3, R5, and what stays of
+       the bootswitch stress.
+   * - L1
+     - The first drawn capacitor array put 790 fF on each summing node, with
+       167 fF between them and unequal cross-couplings to the other side.
+     - medium
+     - Top-plate tracks run only over units of their own net, a vss track
+       separates s_p and s_n, and ota1 sits beside the array.
+     - Now: the noise row on the extracted integrator 1; the modulator bench
+       on the extracted netlist at every corner.

@@ -199,6 +199,15 @@ proc lay::build {cell rows options} {
         foreach net $d {if {$net ni $u} {lappend order $net}}
         foreach net $d {if {$net in $u} {lappend order $net}}
         foreach net $u {if {$net ni $d} {lappend order $net}}
+        # A fenced block opens the channel in the order given, so a
+        # sensitive net lies only beside the quiet nets chosen for it.
+        if {[dict exists $options fenced] && [dict exists [dict get $options fenced] $k]} {
+            set block [dict get [dict get $options fenced] $k]
+            foreach net $block {
+                if {$net ni $order} {error "fenced net $net is not in channel $k"}
+            }
+            set order [concat $block [lmap net $order {expr {$net in $block ? [continue] : $net}}]]
+        }
         set tracks($k) $order
     }
 

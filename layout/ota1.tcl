@@ -209,6 +209,9 @@ proc ota1_draw {} {
             [ota1_cap XCr_p {refp refbp}] \
             [ota1_cap XCr_n {refn refbn}]]]]]
 
+    # The pair gates take the bias lines of the cascodes as neighbours. Beside
+    # a chopper drive, 4.5 fF more on one gate than the other put 3.2 mV of
+    # offset on the chopped integrator.
     lay::start ota1
     set options {
         risers {p1 left p1_b left p2 left p2_b left cha left cha_b left chb left chb_b left
@@ -219,6 +222,7 @@ proc ota1_draw {} {
                p2 {riser top} p2_b {riser top} cha {riser top} cha_b {riser top}
                chb {riser top} chb_b {riser top} vdd {riser top} vss {riser top}}
         order {inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss}
+        fenced {2 {p1 gate1 gate2 p2}}
     }
     return [lay::build ota1 $rows $options]
 }

@@ -25,7 +25,7 @@ for source, colour in zip(spec[0::2], spec[1::2]):
     view.insert_layer(view.end_layers(), layer)
 view.max_hier()
 view.zoom_fit()
-view.save_image("@PNG@", 640, 760)
+view.save_image("@PNG@", 720, 420)
 }]
 
 if {[catch {

@@ -21,6 +21,9 @@ proc main {directory} {
     set p1 [measure::column $table *.p1)]
     set p2d [measure::column $table *p2d*]
     set reset [measure::column $table *int_reset*]
+    set sum_p [measure::column $table *.s_p)]
+    set sum_n [measure::column $table *.s_n)]
+    set vcmi [measure::column $table *.vcmi)]
     set source_p [measure::column $table *inp_s*]
     set source_n [measure::column $table *inn_s*]
     set supply [measure::column $table *vdd_src*]
@@ -51,6 +54,19 @@ proc main {directory} {
     # COMMON MODE
     set x1_cm [measure::common_mode_error $time $x1p $x1n $half $starts]
     set x2_cm [measure::common_mode_error $time $x2p $x2n $half $starts]
+
+    # SUMMING NODES
+    # Their common mode is set by reset and refreshed through Cs1 in every
+    # phi2, so leakage at 125 C can only move it to a new level. The change
+    # over the second half of the run shows whether it has settled.
+    set half_cycle [expr {$cycles / 2}]
+    set sum_cm {}
+    foreach p [measure::sample $time $sum_p $starts] n [measure::sample $time $sum_n $starts] \
+            level [measure::sample $time $vcmi $starts] {
+        lappend sum_cm [expr {($p + $n) / 2.0 - $level}]
+    }
+    set sum_shift [measure::worst [lmap v $sum_cm {expr {abs($v)}}] max]
+    set sum_drift [expr {abs([lindex $sum_cm end] - [lindex $sum_cm $half_cycle])}]
 
     # SOLVER
     set counts [measure::solver_counts [measure::read_file [file join $directory run.log]]]
@@ -90,6 +106,8 @@ proc main {directory} {
     puts [format "x1_start_mv = %.3f" [expr {abs([lindex $x1 0]) * 1e3}]]
     puts [format "x1_cm_mv = %.2f" [expr {$x1_cm * 1e3}]]
     puts [format "x2_cm_mv = %.2f" [expr {$x2_cm * 1e3}]]
+    puts [format "sum_cm_shift_mv = %.2f" [expr {$sum_shift * 1e3}]]
+    puts [format "sum_cm_drift_mv = %.3f" [expr {$sum_drift * 1e3}]]
     puts "tran_iterations = [dict get $counts iterations]"
     puts "tran_timepoints = [dict get $counts timepoints]"
     puts [format "ones_share = %.4f" [expr {([llength [lsearch -all $bits 1]]) / double($cycles)}]]

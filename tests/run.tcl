@@ -290,12 +290,12 @@ check_error "solver counts missing" {measure::solver_counts "Total iterations = 
 # the cycles in kicked; x1_cm and x2_cm are dicts of common-mode shifts by
 # cycle; start is the state that reset leaves on x1.
 proc synthetic_run {path vin cycles args} {
-    array set option {late_y 0 kick 0.0 kicked {} x1_cm {} x2_cm {} start 0.0}
+    array set option {late_y 0 kick 0.0 kicked {} x1_cm {} x2_cm {} start 0.0 sum_cm {}}
     array set option $args
     lassign [ideal_modulator $vin [expr {$cycles + 4}] 0.0 $option(start)] bits states
     set period 195.3125e-9
     set vdd 1.8
-    set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset) v(inp_s) v(inn_s) v(vdd_src) i(vdd)"]
+    set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset) v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd)"]
     set release [expr {2.0 * $period + 1e-9}]
     for {set n 0} {$n < [llength $bits]} {incr n} {
         set counted [expr {$n - 2}]
@@ -305,14 +305,16 @@ proc synthetic_run {path vin cycles args} {
         set kick [expr {$counted in $option(kicked) ? $option(kick) : 0.0}]
         set cm1 [expr {[dict exists $option(x1_cm) $counted] ? [dict get $option(x1_cm) $counted] : 0.0}]
         set cm2 [expr {[dict exists $option(x2_cm) $counted] ? [dict get $option(x2_cm) $counted] : 0.0}]
+        set cms [expr {[dict exists $option(sum_cm) $counted] ? [dict get $option(sum_cm) $counted] : 0.0}]
         foreach point [cycle_points [lindex $states $n] [lindex $states [expr {$n + 1}]] $kick] {
             lassign $point offset x p1 p2d
             set t [expr {$n * $period + $offset}]
             set reset [expr {$t < $release ? $vdd : 0.0}]
             set level [expr {$offset >= 0.9 * $period ? $y_late : $y}]
-            lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e" $t \
+            lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e" $t \
                 [expr {0.9 + $cm1 + $x / 2}] [expr {0.9 + $cm1 - $x / 2}] [expr {0.95 + $cm2}] [expr {0.85 + $cm2}] \
                 $level [expr {$vdd * $p1}] [expr {$vdd * $p2d}] $reset \
+                [expr {0.46 + $cms + 0.001}] [expr {0.46 + $cms - 0.001}] 0.45 \
                 [expr {0.9 + $vin / 2}] [expr {0.9 - $vin / 2}] $vdd -1e-3]
         }
     }
@@ -355,6 +357,11 @@ set cm_output [post_run cm 0.25 200 x1_cm {50 0.02 120 -0.03} x2_cm {10 -0.04 60
 check "post script, x1 common mode, larger shift last" {figure $cm_output x1_cm_mv} 30.0 1e-2
 check "post script, x2 common mode, larger shift first" {figure $cm_output x2_cm_mv} 40.0 1e-2
 check "post script, common mode leaves the estimate" {figure $cm_output cb_error_pct} 0.0 1e-3
+check "post script, summing nodes 10 mV above vcmi" {figure $output sum_cm_shift_mv} 10.0 1e-2
+check "post script, settled summing nodes" {figure $output sum_cm_drift_mv} 0.0 1e-3
+set sum_output [post_run sum 0.25 200 sum_cm {30 -0.045 100 0.004 200 0.007}]
+check "post script, summing-node shift, larger first" {figure $sum_output sum_cm_shift_mv} 35.0 1e-2
+check "post script, summing-node drift over the second half" {figure $sum_output sum_cm_drift_mv} 3.0 1e-3
 # Reset is released two cycles into the synthetic run, so x1[0] is the ideal
 # loop's third state.
 check "post script, start state reads its magnitude" {

@@ -44,9 +44,9 @@ The control levels are a PMOS vsg below vdd. They are near 0.66 V at tt, lower a
 | --- | --- | --- |
 | tail | 246/1, 168 uA | 84/1, 56 uA |
 | input pair | 80/0.2, 84 uA, gm/Id 14.5 | 29.6/0.2, 28 uA, gm/Id 14.7 |
-| sinks | 216/7, 175 uA | 72.5/1, 56 uA |
+| sinks | 216/10, 169 uA | 72.5/1, 56 uA |
 | NMOS cascodes | 40/0.5, 91 uA | 14.8/0.5, 28 uA |
-| top sources, fixed + ctl | 84/1 + 42/1, 61 + 30 uA | 25.2/1 + 15.5/1, 17 + 11 uA |
+| top sources, fixed + ctl | 63/1 + 63/1, 45 + 45 uA | 25.2/1 + 15.5/1, 17 + 11 uA |
 | PMOS cascodes | 80/0.5 | 29.6/0.5 |
 
 The pair uses L = 0.2 um because the sky130 PFET threshold rises steeply with L, and the tail needs headroom at 1.62 V. The pair's low intrinsic gain (about 30) is the main loss at the fold, and it still leaves 68 dB in ota1 and 66 dB in ota2.
@@ -125,6 +125,50 @@ From `signoff sim signoff/kerchop.toml ota1 --corner C`, before / after:
 `signoff sim signoff/kerchop.toml offset --corner ss_cold` gave 1.1 to 222.7 uV over the 20 samples (11.9 to 253 uV in the CI run before the change).
 
 The only figure that is worse is the supply current at ff_hot, by 1.6 uA. The sink width trades it against cm_shift_mv at ff_hot. One micron of W moves ff_hot by 2.3 uA and 3.7 mV, so W = 215 would restore the current and put cm_shift_mv at about 31 mV, over its 30 mV row.
+
+## Second pass: noise margin and common mode
+
+The noise estimate had 5 % of margin at ff_hot (14.3 of 15 uVrms), and
+drawing adds summing-node capacitance. We brought the schematic estimate under
+13.5 uVrms before drawing, with three changes:
+
+| change | noise_uvrms at ff_hot |
+| --- | --- |
+| before (wire loads removed for the layout) | 14.09 |
+| x1 load from 1 pF to 2 pF a side (four units a side) | 13.36 |
+| sinks and their replicas from L = 7 to L = 10 | 13.09 |
+| half the top current under CMFB control | 13.09 |
+
+The OTA term behaves like kT/C of the load that the OTA drives in phi2, so a
+larger x1 load lowers it. The same load roughly halves the share of the phi2
+kick that reaches x1. A wider input pair (120 um) changed the figure by less
+than 0.1 uVrms and was not kept. At L = 10 the sinks' gm falls by about a
+sixth at the same current, and they are still about half the OTA noise.
+
+The top sources were split 63/63 in place of 84/42 because the residual
+common-mode error is the PMOS and NMOS mirror mismatch over the CMFB
+transconductance, and at ff_hot the ota1 bench read 31.2 mV with the old
+split, over its 30 mV row. The cause of the much larger error inside the
+loop, and its fix in the bootstrapped switch, are in the note on the output
+common mode of OTA1.
+
+From `signoff sim signoff/kerchop.toml ota1 --corner C`, after these changes
+and before the cascode change in the bootstrapped switch:
+
+| corner | gain_db | pm_deg | cm_pm_deg | cm_shift_mv | slew_vus | idd_ua |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 67.9 | 79.8 | 90.2 | 2.9 | 19.3 | 374.2 |
+| ss_cold | 68.4 | 78.5 | 93.2 | 9.7 | 11.3 | 259.6 |
+| ss_hot | 64.2 | 83.7 | 90.5 | 14.6 | 18.0 | 398.6 |
+| ff_hot | 63.8 | 81.5 | 89.9 | 20.1 | 31.7 | 559.2 |
+
+The slew rate into the larger load is now 19 V/us at tt, under the 25 V/us of
+the plan. The phi2 kick is smaller in proportion, and the modulator bench
+judges the result through int1_margin_v and the charge-balance error.
+
+On the drawn integrator 1 the same bench reads 10.88 uVrms at tt and
+13.34 uVrms at ff_hot, after the summing-node wiring of the capacitor array
+was rerouted (`signoff sim signoff/kerchop.toml noise --corner C`).
 
 ## Open points
 

@@ -46,5 +46,50 @@ time.
 | 8b50c36 | 9 min 52 s | 591 s | 58 min 38 s |
 | 18219bd | 7 min 54 s | 474 s | 48 min 44 s |
 
-The four modulator runs, one a corner, set the wall time. A run with `-j 2`
-has not been timed.
+The four modulator runs, one a corner, set the wall time.
+
+## Second pass: counts, solver and extraction
+The same CI run took 22 min 55 s and 141 CPU-minutes on a slower machine,
+with the modulator at 1211 to 1366 s a corner for the same 219,000
+iterations. Seconds depend on the machine and on what else runs on it, so
+the modulator bench now prints tran_iterations and tran_timepoints from
+ngspice's rusage report, and runs are compared by those counts.
+
+We tried looser step control on a 40-cycle copy of the bench at tt (the
+schematic integrator 1), against gear at reltol 1e-4 with a 0.5 ns step
+limit (132,079 iterations, 40,030 timepoints):
+
+| Settings | Iterations | Timepoints | x1 against gear |
+| --- | --- | --- | --- |
+| trap, reltol 1e-3, KLU (the bench) | 38,999 | 7,107 | within 0.04 mV over the 16 cycles before the first differing bit |
+| the same, abstol 1e-9 | 39,078 | 7,082 | within 0.14 mV over 16 cycles |
+| the same, abstol 1e-10, vntol 1e-5 | 39,222 | 7,113 | first bit differs |
+| the same, trtol 10 | 30,648 | 5,678 | first bit differs, y and x1 no longer fit the difference equation |
+| the same, trtol 15 | 25,175 | 4,587 | x1 0.5 V off within 3 cycles |
+
+The first bit after reset is decided on x2 = 0, so any numerical difference
+can flip it, and the comparison stops at the first differing bit. The
+bench's settings stay within 0.3 mV of gear, as before. The tolerances
+change nothing, and a looser trtol saves 20 to 35 % of the iterations but
+lets the latch of the comparator resolve wrongly (see the comparator note),
+so we kept the settings.
+
+With integrator 1 extracted, a 40-cycle run took 41,591 iterations against
+about 39,000 on the schematic, but each iteration costs about 1.6 times as
+much. The drawn OTA has 202 transistors where the schematic has about 114,
+because every finger of an interdigitated device is its own transistor, and
+device evaluation is two thirds of the analysis time. Dropping every
+extracted capacitor under 1 fF (737 of 1062) saved only 5 %.
+
+Full modulator runs on the extracted integrator 1, with other simulations on
+the machine:
+
+| Corner | Iterations | Timepoints | Wall time |
+| --- | --- | --- | --- |
+| tt | 230,980 | 40,978 | 28 min 44 s |
+| ss_cold | 220,570 | 39,866 | 27 min 48 s |
+
+The bench's `minutes` is now 90, three times the slowest finished run.
+Four runs on the schematic, started while about twelve other simulations
+shared the eight cores, had not finished after the old 25 minutes.
+
