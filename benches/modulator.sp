@@ -8,8 +8,10 @@ kerchop modulator, +1/4 FS DC from reset, 200 counted cycles, chopping at fs/2
 .param period=195.3125n
 .param tclk=10n
 .param vin=0.25
+* release=0.5 moves the rise of rst_n into phi2, for the second release phase
+.param release=0
 * reset, then 200 counted cycles and the phi1 that ends the last
-.param tstop={tclk+218.75*period}
+.param tstop={tclk+(218.75+2*release)*period}
 
 * SUPPLY AND REFERENCES
 * The references come from the bench through a small series resistance.
@@ -35,7 +37,7 @@ rinn inn_s inn 1k
 * second clk edge after it, the one that starts counted cycle 0.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
-vrst rst_s 0 pwl(0 0 {tclk+16.3*period} 0 {tclk+16.3*period+0.2n} {vdd})
+vrst rst_s 0 pwl(0 0 {tclk+(16.3+release)*period} 0 {tclk+(16.3+release)*period+0.2n} {vdd})
 rrst rst_s rst_n 200
 rrate0 rate0 0 1k
 rrate1 rate1 0 1k

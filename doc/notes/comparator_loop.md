@@ -49,7 +49,54 @@ Each column was made by `signoff sim CONFIG comparator --corner CORNER`, with CO
 
 ## Bound for the behavioural model
 
-Without mismatch, the comparator decides right at every corner for every input of 0.1 mV and above, in either direction after either previous decision. The model can therefore take the comparator as ideal with an offset and a hysteresis each below 0.1 mV. Mismatch was not simulated. The input-referred offset from mismatch still has to be measured with samples at tt before a figure for it goes into the model.
+Without mismatch, the comparator decides right at every corner for every input of 0.1 mV and above, in either direction after either previous decision. The model can therefore take the comparator as ideal with an offset and a hysteresis each below 0.1 mV. With mismatch, the offset grows to several millivolts while the hysteresis stays below 0.13 mV (next section).
+
+## Offset and hysteresis with mismatch
+
+A third comparator (Xofs) in benches/comparator.sp finds its own trip points by successive approximation. It has the loop's source impedance, input common mode and supply, shares the p1 bus, and takes a copy of the current that biasgen delivers to Xloop. Its cycles run in groups of four (-250 mV, up trial, +250 mV, down trial), so each trial follows the opposite decision after a fully switched preamp, as in the loop. The trial level starts at 0 and moves by 16 mV, halving over ten groups, which covers +/-32 mV and leaves each trip point within 0.031 mV. The bench prints offset_mv, the magnitude of the mean of the two trip points, and hysteresis_mv, the magnitude of their difference, together with the signed trip_up_mv and trip_down_mv. A reading near 32 mV means that the search ran out of range. Planted offsets of +7.3 mV and -20 mV were read back as +7.281 mV and -20.0 mV at tt (scratch copies of the bench).
+
+Without mismatch, tt, ss_cold and ff_hot each read offset_mv = 0 and hysteresis_mv = 0.062, which is one step of the search, so the true hysteresis is below 0.13 mV. The tt and ss_cold readings were made by `signoff sim signoff/kerchop.toml comparator --corner tt --out build/helper_f/nom_tt` and the same with ss_cold, and the nominal run that heads each mismatch run below gives the same. ss_hot was not run.
+
+The mismatch runs were made by `signoff sim signoff/kerchop.toml comparator --corner CORNER --samples 8 -j 2 --out build/helper_f/mc_CORNER` for tt, ss_cold and ff_hot. The table gives the mean of the two trip points of Xofs, whose magnitude is offset_mv.
+
+| Sample | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| 1 | +5.156 mV | +6.219 mV | +4.656 mV |
+| 2 | +0.844 mV | +0.844 mV | +0.844 mV |
+| 3 | +0.750 mV | +0.906 mV | +0.719 mV |
+| 4 | -8.844 mV | -10.281 mV | -7.781 mV |
+| 5 | -3.406 mV | -4.094 mV | -2.719 mV |
+| 6 | -2.344 mV | -2.781 mV | -2.031 mV |
+| 7 | -4.000 mV | -4.469 mV | -3.719 mV |
+| 8 | -1.031 mV | -1.531 mV | -0.656 mV |
+| worst offset_mv | 8.844 | 10.281 | 7.781 |
+| standard deviation | 4.13 mV | 4.84 mV | 3.68 mV |
+| worst hysteresis_mv | 0.062 | 0 | 0 |
+
+The samples keep their seeds across corners, so each sample keeps its sign and ranks the same at every corner. The offset is largest at ss_cold. The hysteresis reads 0 or one search step in every sample.
+
+The other figures spread as follows over the eight samples.
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| decisions_wrong | 3 to 6 | 3 to 6 | 0 to 6 |
+| delay_ns | 89.9 | 89.9 | 1.15 to 89.9 |
+| idd_ua | 19.34 to 21.35 | 18.59 to 20.92 | 21.14 to 22.86 |
+| kick_diff_uv | 494 to 516 | 440 to 460 | 510 to 539 |
+| kick_cm_mv | 1.38 to 1.41 | 0.89 to 0.93 | 2.03 to 2.07 |
+| loop_decisions_wrong | 2 to 8 | 4 to 10 | 0 to 8 |
+| loop_delay_ns | 86.05 to 86.3 | 83.1 to 83.75 | 1.05 to 87.2 |
+| loop_kick_diff_uv | 204 to 226 | 120 to 140 | 291 to 324 |
+| loop_cm_mv | -31.05 to -30.70 | -30.83 to -30.55 | -30.57 to -30.33 |
+| loop_ibias_ua | 4.51 to 5.41 | 2.97 to 3.76 | 7.01 to 8.06 |
+
+Xcmp, Xloop and Xofs each draw their own mismatch. The decision tests of Xcmp (1 mV and below) and Xloop (4 mV and below) are smaller than a typical offset, so under mismatch about half of the small-input decisions go the other way. This is expected and is not a fault. The delay figures then read the end of their 90 ns window, because a decision against the expected sign never reaches the expected rail. The comparator_decisions and comparator_delay rows must therefore stay without samples.
+
+### What the loop tolerates
+
+A comparator offset at the quantizer input enters the loop at the same point as the quantisation error, so it is shaped in the same way and appears at the modulator input divided by the gain of both integrators. Its only visible effect is a shift of the mean level of x2 by the offset, which moves x2p and x2n by half of it each while the common mode is held. The worst sample (10.3 mV at ss_cold) moves each output of integrator 2 by 5.1 mV. In an earlier CI run x2 came within 0.58 V of a rail at ss_cold, which leaves 0.38 V above the 0.2 V headroom row (int2_headroom), so the offset takes 1.4 % of that margin, or 2.7 % if the whole offset is counted against one output.
+
+We propose a mismatch row on comparator.offset_mv with a max of 20 mV, 8 samples, at ss_cold. That corner gives the largest offset of the three, and 20 mV is about twice its worst sample and four standard deviations from zero. An offset of 20 mV would still take only 10 mV a side (2.6 %) of the headroom margin, and the bound stays clear of the 32 mV edge of the search, so a failing reading is a measured one. The bench takes about 2.5 minutes a sample at ss_cold (148 s, against 131 s without Xofs, the two run side by side). The extra load of Xofs on p1 and vddl moved loop_delay_ns at ss_cold from 1.8 to 1.75 ns, one step of the 50 ps grid, and the other figures by less than 0.1 %.
 
 ## Modulator bench
 

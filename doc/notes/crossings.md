@@ -34,6 +34,8 @@ their limits:
 | bias startup_ratio (0.9 to 1.1) | 1.000 | every crossing |
 | clockgen order_ns (at least 0) | 1.50 | ff_cold_high_supply |
 | noise noise_uvrms (at most 15) | 13.22 | ss_hot_high_supply |
+| comparator decisions_wrong and loop_decisions_wrong (0) | 0 | every crossing |
+| comparator delay_ns (at most 20) | 2.0 | ss_cold_passives_low |
 
 The clock generator's windows, which are not rows, stayed as wide as at the
 locked corners (gap_ns 2.87 to 4.50, chop_gap_ns 1.54 to 2.42). ota1's slew
