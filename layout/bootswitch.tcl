@@ -150,7 +150,8 @@ proc lay::fingers {name spec {split 0}} {
 # rows: bottom to top, each a list of groups. A group is a dict with
 #   ring (psub, nwell or none), net (ring tie) and devices, a list of dicts
 #   {inst type w l nf gate NET sd {NET NET}} or {inst cell pins {{NET dx}..}}.
-# options: risers {NET left|right ...}, ports {NET {how ...}}, gap.
+# options: risers {NET left|right ...}, ports {NET {how ...}}, gap,
+#   fenced {CHANNEL {NET|shield ...}}, pairs {NET NET ...}, left {NET|shield ...}.
 proc lay::build {cell rows options} {
     variable track_w
     variable track_pitch
@@ -200,11 +201,21 @@ proc lay::build {cell rows options} {
         foreach net $d {if {$net in $u} {lappend order $net}}
         foreach net $u {if {$net ni $d} {lappend order $net}}
         # A fenced block opens the channel in the order given, so a
-        # sensitive net lies only beside the quiet nets chosen for it.
+        # sensitive net lies only beside the quiet nets chosen for it. Each
+        # shield in the block adds a track tied to the vss riser.
         if {[dict exists $options fenced] && [dict exists [dict get $options fenced] $k]} {
-            set block [dict get [dict get $options fenced] $k]
-            foreach net $block {
-                if {$net ni $order} {error "fenced net $net is not in channel $k"}
+            set block {}
+            foreach net [dict get [dict get $options fenced] $k] {
+                if {$net eq "shield"} {
+                    set copy vss/[incr shield_count]
+                    set shield_of($copy) vss
+                    lappend shields($k) $copy
+                    lappend block $copy
+                } elseif {$net in $order && $net ni $block} {
+                    lappend block $net
+                } else {
+                    error "fenced net $net is not in channel $k"
+                }
             }
             set order [concat $block [lmap net $order {expr {$net in $block ? [continue] : $net}}]]
         }
@@ -217,6 +228,7 @@ proc lay::build {cell rows options} {
         foreach net $tracks($k) {dict incr count $net}
     }
     dict for {net n} $count {
+        if {[info exists shield_of($net)]} continue
         if {$n > 1 && ![dict exists $risers $net]} {lappend risers $net left}
     }
     set widths [expr {[dict exists $options widths] ? [dict get $options widths] : {}}]
@@ -225,6 +237,24 @@ proc lay::build {cell rows options} {
     foreach {net side} $risers {
         if {$side eq "left"} {lappend left_nets $net} else {lappend right_nets $net}
         set riser_width($net) [expr {[dict exists $widths $net] ? [dict get $widths $net] : $riser_w}]
+    }
+
+    # Left risers in a given order, with vss shields among them
+    if {[dict exists $options left]} {
+        set given {}
+        foreach net [dict get $options left] {
+            if {$net eq "shield"} {
+                set copy vss/[incr shield_count]
+                set shield_of($copy) vss
+                set riser_width($copy) $riser_w
+                lappend given $copy
+            } elseif {$net in $left_nets && $net ni $given} {
+                lappend given $net
+            } else {
+                error "left riser $net is not a left riser"
+            }
+        }
+        set left_nets [concat $given [lmap net $left_nets {expr {$net in $given ? [continue] : $net}}]]
     }
     set x 0.27
     foreach net $left_nets {
@@ -370,7 +400,16 @@ proc lay::build {cell rows options} {
         } else {
             paintbox m1 [expr {$px - $stub_w / 2}] [expr {$ty - 0.18}] [expr {$px + $stub_w / 2}] $py
         }
-        via1 $px $ty
+        # An up and a down stub of one net can land side by side. They are
+        # merged below, so the second takes no via of its own, which would
+        # break the via spacing.
+        set near 0
+        if {[dict exists $span $k,$net]} {
+            foreach x [dict get $span $k,$net] {
+                if {abs($x - $px) < 0.43} {set near 1}
+            }
+        }
+        if {!$near} {via1 $px $ty}
         dict lappend span $k,$net $px
     }
 
@@ -404,17 +443,64 @@ proc lay::build {cell rows options} {
 
     # Tracks reach their risers and edge ports
     foreach net [concat $left_nets $right_nets] {
+        if {[info exists shield_of($net)]} continue
         set ys {}
         for {set k 0} {$k <= $nrows} {incr k} {
-            if {[info exists track_y($k,$net)]} {
-                dict lappend span $k,$net $riser_x($net)
-                via1 $riser_x($net) $track_y($k,$net)
-                lappend ys $track_y($k,$net)
+            set names [expr {$net eq "vss" && [info exists shields($k)] ? $shields($k) : {}}]
+            foreach name [concat $net $names] {
+                if {[info exists track_y($k,$name)]} {
+                    dict lappend span $k,$name $riser_x($net)
+                    via1 $riser_x($net) $track_y($k,$name)
+                    lappend ys $track_y($k,$name)
+                }
             }
         }
         if {$ys eq ""} {error "riser $net meets no track"}
         set riser_lo($net) [tcl::mathfunc::min {*}$ys]
         set riser_hi($net) [tcl::mathfunc::max {*}$ys]
+    }
+
+    # Shield risers span the other left risers and tie to every vss track
+    set signal_risers [lmap net $left_nets {expr {[info exists shield_of($net)] ? [continue] : $net}}]
+    foreach net $left_nets {
+        if {![info exists shield_of($net)]} continue
+        set riser_lo($net) [tcl::mathfunc::min {*}[lmap name $signal_risers {set riser_lo($name)}]]
+        set riser_hi($net) [tcl::mathfunc::max {*}[lmap name $signal_risers {set riser_hi($name)}]]
+        for {set k 0} {$k <= $nrows} {incr k} {
+            if {[info exists track_y($k,vss)]} {
+                dict lappend span $k,vss $riser_x($net)
+                via1 $riser_x($net) $track_y($k,vss)
+                set riser_lo($net) [expr {min($riser_lo($net), $track_y($k,vss))}]
+                set riser_hi($net) [expr {max($riser_hi($net), $track_y($k,vss))}]
+            }
+        }
+    }
+
+    # Both halves of a pair span the same length in every channel
+    set pairs [expr {[dict exists $options pairs] ? [dict get $options pairs] : {}}]
+    for {set k 0} {$k <= $nrows} {incr k} {
+        foreach {a b} $pairs {
+            if {[dict exists $span $k,$a] && [dict exists $span $k,$b]} {
+                set xs [concat [dict get $span $k,$a] [dict get $span $k,$b]]
+                dict set span $k,$a $xs
+                dict set span $k,$b $xs
+            }
+        }
+    }
+
+    # A shield track covers the tracks beside it
+    for {set k 0} {$k <= $nrows} {incr k} {
+        if {![info exists shields($k)]} continue
+        foreach name $shields($k) {
+            set i [lsearch -exact $tracks($k) $name]
+            set xs [dict get $span $k,$name]
+            foreach next [list [lindex $tracks($k) [expr {$i - 1}]] [lindex $tracks($k) [expr {$i + 1}]]] {
+                if {[dict exists $span $k,$next] && ![info exists shield_of($next)]} {
+                    lappend xs {*}[dict get $span $k,$next]
+                }
+            }
+            dict set span $k,$name $xs
+        }
     }
     set edge_x(left) 0.0
     set edge_x(right) $cell_right
@@ -482,7 +568,7 @@ proc lay::build {cell rows options} {
     # Inner net labels on their tracks
     foreach key [dict keys $span] {
         lassign [split $key ,] k net
-        if {[dict exists $ports $net]} continue
+        if {[dict exists $ports $net] || [info exists shield_of($net)]} continue
         set xs [dict get $span $key]
         set px [lindex $xs 0]
         set ty $track_y($k,$net)

@@ -8,27 +8,32 @@ namespace eval int1 {
     variable ports {inp inn x1p x1n vrefp vrefn vcm vcmi ibias p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
         dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd vss}
 
-    # Bus tracks bottom up, wide ones for the supplies. The summing nodes sit
-    # between the supplies, and each plate net has the same kind of neighbours
-    # as its partner on the other side.
-    variable bus {vss s_p vdd s_n vcmi p1 p2 dy dy_b dyn dyn_b bp_p vrefp tp_p rst tp_n vrefn bp_n
-        rst_b x1p vcm x1n inp inn p1d p1d_b p2d p2d_b ibias p1_b p2_b cha cha_b chb chb_b}
+    # Bus tracks bottom up, wide ones for the supplies. The clocks of the
+    # switches below the bus and of the OTA above it keep to the two ends.
+    # Each differential pair sits between vss shields, so both halves have
+    # the same neighbours, and each Cs1 top plate runs beside its own bottom
+    # plate.
+    variable bus {vss dy dy_b dyn dyn_b rst rst_b p1d p1d_b p2d p2d_b p1 p2
+        shield s_p vdd s_n shield tp_p bp_p vrefp bp_n tp_n shield
+        inp vrefn inn shield x1p vcm x1n shield vcmi ibias shield p1_b p2_b cha cha_b chb chb_b}
+    variable clocks {dy dy_b dyn dyn_b rst rst_b p1d p1d_b p1 p2 p1_b p2_b cha cha_b chb chb_b}
     variable wide {vss 2.0 vdd 2.0}
 
-    # Switch row left to right: cell, left terminal, gate, right terminal
+    # Switch row left to right: cell, left terminal, gate, right terminal.
+    # The n half is the mirror image of the p half.
     variable switches {
-        int1_p6  bp_p dy_b  vrefp
-        int1_n3  bp_p dyn   vrefn
-        int1_n4  tp_p p1    vcmi
-        int1_n4  tp_p p2    s_p
-        int1_n2  s_p  rst   vcmi
-        int1_n10 x1p  rst   x1n
-        int1_p10 x1p  rst_b x1n
-        int1_n2  s_n  rst   vcmi
-        int1_n4  tp_n p2    s_n
-        int1_n4  tp_n p1    vcmi
-        int1_n3  bp_n dy    vrefn
-        int1_p6  bp_n dyn_b vrefp
+        int1_p6  bp_p  dy_b  vrefp
+        int1_n3  bp_p  dyn   vrefn
+        int1_n4  tp_p  p1    vcmi
+        int1_n4  tp_p  p2    s_p
+        int1_n2  s_p   rst   vcmi
+        int1_n10 x1p   rst   x1n
+        int1_p10 x1p   rst_b x1n
+        int1_n2  vcmi  rst   s_n
+        int1_n4  s_n   p2    tp_n
+        int1_n4  vcmi  p1    tp_n
+        int1_n3  vrefn dy    bp_n
+        int1_p6  vrefp dyn_b bp_n
     }
 }
 
@@ -43,6 +48,19 @@ proc int1::bus_y {net} {
         set y [expr {$y + $width + 0.5}]
     }
     error "no bus track for $net"
+}
+
+proc int1::shield_ys {} {
+    variable bus
+    variable wide
+    set result {}
+    set y 0.0
+    foreach name $bus {
+        set width [expr {[dict exists $wide $name] ? [dict get $wide $name] : 0.4}]
+        if {$name eq "shield"} {lappend result [expr {$y + $width / 2.0}]}
+        set y [expr {$y + $width + 0.5}]
+    }
+    return $result
 }
 
 proc int1::bus_top {} {
@@ -152,6 +170,7 @@ proc int1::side_pin {net x y dx} {
 proc int1::build {} {
     variable counts
     variable bus
+    variable clocks
     variable wide
     variable ports
     variable reach {}
@@ -222,13 +241,33 @@ proc int1::build {} {
     }
 
     # Tracks and port labels
+    # Both halves of a pair run over the same length, and the clocks over the
+    # whole bus, so that a stub crosses both halves of a pair or neither.
     set left [expr {[dict get $array left] - 2.0}]
+    set end [tcl::mathfunc::max {*}[concat {*}[dict values $reach]]]
     foreach net $ports {dict lappend reach $net $left}
+    foreach {net other} {s_p s_n tp_p tp_n bp_p bp_n x1p x1n inp inn} {
+        set xs [concat [dict get $reach $net] [dict get $reach $other]]
+        dict set reach $net $xs
+        dict set reach $other $xs
+    }
+    foreach net $clocks {dict lappend reach $net $end}
     dict for {net xs} $reach {
         set half [expr {[dict exists $wide $net] ? [dict get $wide $net] / 2.0 : 0.2}]
         set y [bus_y $net]
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$y - $half}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$y + $half}]
+    }
+
+    # Shield tracks, tied to vss by a met2 strap beyond the port labels
+    set strap [expr {$left - 2.0}]
+    set shields [shield_ys]
+    rect m2 [expr {$strap - 0.15}] [bus_y vss] [expr {$strap + 0.15}] [lindex $shields end]
+    vias $strap [bus_y vss] 2 3
+    rect m3 [expr {$strap - 0.25}] [expr {[bus_y vss] - 0.2}] [expr {$left - 0.5}] [expr {[bus_y vss] + 0.2}]
+    foreach y $shields {
+        rect m3 [expr {$strap - 0.25}] [expr {$y - 0.2}] [expr {$end + 0.5}] [expr {$y + 0.2}]
+        vias $strap $y 2 3
     }
     foreach net $ports {
         set y [bus_y $net]

@@ -136,6 +136,11 @@ proc ota1_interleave {pattern} {
     return $result
 }
 
+# Swap source and drain columns
+proc ota1_flipped {devices} {
+    return [lmap device $devices {dict set device sd [lreverse [dict get $device sd]]}]
+}
+
 proc ota1_all {names} {
     set result {}
     foreach name $names {set result [concat $result [ota1_fingers $name]]}
@@ -189,14 +194,32 @@ proc ota1_draw {} {
 
     set pair [ota1_interleave [ota1_abba XMin1 XMin2]]
 
+    # Choppers and cascodes
+    # Each half of a group is the mirror image of the other, with columns
+    # turned where needed, so that no column of one half has a neighbour
+    # that its partner lacks. The input chopper has a ring of its own to
+    # give both summing nodes vss at their outer sides.
+    set choppers [concat [ota1_all XMchi1] [ota1_flipped [ota1_all XMchi3]] \
+        [ota1_all XMchi4] [ota1_flipped [ota1_all XMchi2]]]
+    set nmos [concat [ota1_all {XMnb2 XMnc2 XMnc1 XMcasn_p}] \
+        [ota1_flipped [ota1_all {XMchf3 XMchf1}]] [ota1_all {XMchf2 XMchf4 XMcasn_n}]]
+    set pmos [ota1_all {XMpc2 XMpc1 XMcasp_p}]
+    foreach {name index turned} {XMcht1 0 1 XMcht4 0 0 XMcht1 1 1 XMcht4 1 0
+                                 XMcht3 0 1 XMcht2 0 0 XMcht3 1 1 XMcht2 1 0} {
+        set finger [lrange [ota1_fingers $name] $index $index]
+        lappend pmos {*}[expr {$turned ? [ota1_flipped $finger] : $finger}]
+    }
+    lappend pmos {*}[ota1_all XMcasp_n]
+
     # The CMFB switches carry ibias and ctl, the gate nets of the row above,
     # so they sit at the far end of their row, clear of the mirror gates
     set rows [list \
         [list [dict create ring psub net vss devices $row_a]] \
         [list [dict create ring psub net vss devices $row_b]] \
-        [list [dict create ring psub net vss devices [ota1_all {XMcasn_p XMcasn_n XMchf1 XMchf2 XMchf3 XMchf4 XMnb2 XMnc2 XMnc1 XMchi1 XMchi2 XMchi3 XMchi4}]] \
+        [list [dict create ring psub net vss devices $choppers] \
               [dict create ring nwell net tail devices $pair] \
-              [dict create ring nwell net vdd devices [ota1_all {XMcasp_p XMcht1 XMcht2 XMcht3 XMcht4 XMcasp_n XMpc2 XMpc1}]] \
+              [dict create ring psub net vss devices $nmos] \
+              [dict create ring nwell net vdd devices $pmos] \
               [dict create ring psub net vss devices [ota1_all {XMsw_bp XMsw_bn XMsw_cp XMsw_cn}]]] \
         [list [dict create ring nwell net vdd devices [concat $mirrors [ota1_fingers XMtail]]]] \
         [list [dict create ring none net {} devices [list \
@@ -209,20 +232,35 @@ proc ota1_draw {} {
             [ota1_cap XCr_p {refp refbp}] \
             [ota1_cap XCr_n {refn refbn}]]]]]
 
-    # The pair gates take the bias lines of the cascodes as neighbours. Beside
-    # a chopper drive, 4.5 fF more on one gate than the other put 3.2 mV of
-    # offset on the chopped integrator.
+    # Every differential pair has mirrored neighbours. Its halves lie side
+    # by side between vss shields, or either side of a second pair, and the
+    # clocks keep to the ends of the channels and of the riser zone. One gate
+    # with 4.5 fF more to a chopper drive than its partner put 3.2 mV of
+    # offset on the chopped integrator. ctl and the Cr bottom plates rise on
+    # the right, next to their switches and capacitors, because capacitance
+    # on refbp and refbn scales up the CMFB's common-mode error.
     lay::start ota1
     set options {
         risers {p1 left p1_b left p2 left p2_b left cha left cha_b left chb left chb_b left
-                vcm left ibias left vdd right vss right}
+                vcm left ibias left refbp right refbn right vdd right ctl right vss right}
         widths {vdd 1.2 vss 1.2}
         ports {inp {track left} inn {track left} outp {track right} outn {track right}
                vcm {riser top} ibias {riser top} p1 {riser top} p1_b {riser top}
                p2 {riser top} p2_b {riser top} cha {riser top} cha_b {riser top}
                chb {riser top} chb_b {riser top} vdd {riser top} vss {riser top}}
         order {inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss}
-        fenced {2 {p1 gate1 gate2 p2}}
+        fenced {
+            1 {vbn vss fold1 fold2 shield nref}
+            2 {cha cha_b chb chb_b p1 p2 shield vcn shield gate1 gate2 shield vcp shield fold1 fold2 vss}
+            3 {ibias vdd ctl vss refbp refbn shield gate1 inp inn gate2 shield fold1 srcp srcn fold2 shield
+               top1 cascp cascn top2 shield outp outn shield tail}
+            4 {p1 p1_b p2 p2_b vss vcm shield refp refn shield outp outn shield ctl shield refbp refbn
+               shield vdd ibias shield top1 top2 shield tail}
+        }
+        pairs {gate1 gate2 fold1 fold2 srcp srcn cascp cascn top1 top2 inp inn outp outn
+               refp refn refbp refbn}
+        left {p1 p1_b p2 p2_b cha cha_b chb chb_b shield vcm ibias shield gate1 fold1 fold2 gate2 shield
+              top1 outp outn top2 shield}
     }
     return [lay::build ota1 $rows $options]
 }
