@@ -37,8 +37,9 @@ pending list.
        leaky-integrator traces at A = 562 reading 0 uV and 300 uV, and a test
        that the old pattern reads over 100 uV. A run with mismatch off read
        7.9 uV at tt (``signoff sim ... offset --corner tt --samples 0``, run
-       once, not part of CI). Later: the mismatch-off run as a check of its
-       own, and the inverted pattern within 20 uV.
+       once, not part of CI). On the extracted integrator 1 the same run read
+       10.7 uV and the inverted pattern agreed within 1.5 uV (see C6 and the
+       offset note). Later: both as checks of their own in CI.
    * - R3
      - Nothing reset the integrators, so both OTAs start railed and the
        headroom rows and the estimate's identity fail.
@@ -156,8 +157,10 @@ pending list.
        decision, not the comparator. The loop stays self-consistent, because
        the DAC uses the same y.
      - Now: the comparator bench runs a second comparator under the loop's
-       conditions at every corner (row comparator_loop_decisions), and its
-       offset and hysteresis over mismatch.
+       conditions at every corner (row comparator_loop_decisions) and a third
+       that finds its offset and hysteresis (row comparator_offset_mismatch,
+       at most 20 mV over six samples at ss_cold). Later: the modulator
+       bench's own step across the latch (signoff/pending).
    * - C6
      - Runs the review asked for were still missing: R1 overshoot, R2
        inverted pattern, R3 second release phase, R5 cascode margin and the
@@ -167,10 +170,13 @@ pending list.
      - Bootswitch: a second cascode in the gate discharge and a smaller
        plate pull-down. Leakage: the summing-node common mode is refreshed
        through Cs1 every phi2.
-     - Now: the offset bench with the pattern inverted (row offset_pattern);
-       the modulator bench prints the summing-node common mode and its drift
-       at every corner. Later (signoff/pending): R1, R3, R5, and what stays of
-       the bootswitch stress.
+     - Now: the offset bench reruns a sample with the pattern inverted
+       (``--at patterns=2``), run once on the extracted integrator 1 at tt
+       without mismatch (10.7 uV, the two patterns within 1.5 uV); the
+       modulator bench prints the summing-node common mode and its drift at
+       every corner; the switch stress fixture of ``make ron-sweep`` at tt,
+       ss_cold and ff_hot. Later (signoff/pending): R1, R5, what stays of the
+       bootswitch stress, and R3 until its run is recorded.
    * - L1
      - The first drawn capacitor array put 790 fF on each summing node, with
        167 fF between them and unequal cross-couplings to the other side.

@@ -8,10 +8,10 @@ set ota1_sizes {
     XMbias   {type pfet_01v8     w 28  l 1}
     XMpb1    {type pfet_01v8     w 7   l 1}
     XMpb2    {type pfet_01v8     w 7   l 1}
-    XMtop1   {type pfet_01v8     w 63  l 1}
-    XMtop2   {type pfet_01v8     w 63  l 1}
-    XMcm1    {type pfet_01v8     w 63  l 1}
-    XMcm2    {type pfet_01v8     w 63  l 1}
+    XMtop1   {type pfet_01v8     w 7   l 1}
+    XMtop2   {type pfet_01v8     w 7   l 1}
+    XMcm1    {type pfet_01v8     w 119 l 1}
+    XMcm2    {type pfet_01v8     w 119 l 1}
     XMtail   {type pfet_01v8     w 246 l 1}
     XMnb1    {type nfet_01v8     w 7   l 10}
     XMnb3    {type nfet_01v8     w 7   l 10}

@@ -50,10 +50,10 @@ XMcasn_p outp vcn srcp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 XMcasn_n outn vcn srcn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * TOP SOURCES
-XMtop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ 45 uA fixed, 91 uA in all keeps the cascode on while slewing
-XMtop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
-XMcm1 top1 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ half the top current under common-mode control, for a low residual common-mode error
-XMcm2 top2 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
+XMtop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA fixed, 91 uA in all keeps the cascode on while slewing
+XMtop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMcm1 top1 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=119 l=1 ad=34.51 as=34.51 pd=238.58 ps=238.58 $ nearly all the top current under common-mode control, for a low residual common-mode error
+XMcm2 top2 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=119 l=1 ad=34.51 as=34.51 pd=238.58 ps=238.58
 
 * TOP CHOPPER
 XMcht1 top1 cha_b cascp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 ohm, carries no signal current

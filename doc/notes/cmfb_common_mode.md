@@ -51,3 +51,17 @@ through `signoff sim`) then read the x1 common mode 10 mV and the x2 common
 mode 8 mV above vdd/2. The rows int1_cm and int2_cm (at most 50 mV, read
 where x1 is read) and int1_start (at most 5 mV) now hold this at every
 corner in the modulator bench.
+
+## On the drawn integrator 1
+The first extracted layout read the x1 common mode 77 mV above vdd/2 at tt
+and 43 mV at ss_cold in the full modulator bench. p2_b ran beside the Cr
+bottom plate refbn (5.9 fF) and ctl saw 19.0 fF to x1n against 7.7 fF to
+x1p, so the CMFB took charge from a clock every cycle and sensed the two
+outputs unequally. With the clocks moved to the ends of every channel and
+the CMFB nets shielded, a 40-cycle run at tt settles 28 mV above vdd/2 and
+one at ss_cold 6 to 12 mV above (a copy of the modulator bench through
+`signoff sim`). Removing every extracted capacitor from the same netlist
+still leaves 23.5 mV at tt, and there ctl sits 17.6 mV above the bias node
+against 3.8 mV on the schematic. The drawn OTA splits its mirrors into
+fingers of 14 to 22 um, which shifts their ratios slightly; we have not
+brought the schematic's devices in line with the drawn fingers.

@@ -175,3 +175,25 @@ vy y_s 0 pulse(0 {vdd} {tclk+3*period+10n} 0.2n 0.2n {2*period-0.2n} {4*period})
 
 The bench itself had broken the order that the design review's second case
 asks for. It now keeps that order, as the modulator does.
+
+## Offset of the drawn integrator 1
+With integrator 1 extracted, the bench read 3225 uV at tt without mismatch,
+against 1.1 uV on the schematic (`signoff sim signoff/kerchop.toml offset
+--corner tt --samples 0`). The pattern and its inverse agreed within 0.7 uV,
+so the error was a true input-referred offset. The extracted netlist had
+4.98 fF from chb_b to the pair gate gate1 against 0.45 fF to gate2. Their
+routing channel listed its tracks in alphabetical order, so chb_b lay beside
+gate1. Each chopper edge put a charge on one gate, which the next reversal
+delivered to the other summing node, so it added up over the run. About
+6 fC a cycle on Cs1 is 3.2 mV.
+
+The track order of ota1's channels is now set by hand. The pair gates, the
+CMFB nodes and the outputs sit between vss shields or between the two halves
+of another pair, and the clock and chopper drives sit at the ends of each
+channel and of integrator 1's bus. The pair gates first moved beside p1 and
+p2 (109 uV), and then beside quiet nets only. The bench now reads 10.7 uV
+at tt without mismatch, and the pattern and its inverse agree within
+1.5 uV (`--at patterns=2`, the bench's option that reruns the same sample
+with the DAC pattern inverted). Those are the runs that the design review's
+second case asks for, made on the extracted integrator 1, at tt and without
+mismatch. A run of the inverted pattern with mismatch has not been made.

@@ -46,7 +46,7 @@ The control levels are a PMOS vsg below vdd. They are near 0.66 V at tt, lower a
 | input pair | 80/0.2, 84 uA, gm/Id 14.5 | 29.6/0.2, 28 uA, gm/Id 14.7 |
 | sinks | 216/10, 169 uA | 72.5/1, 56 uA |
 | NMOS cascodes | 40/0.5, 91 uA | 14.8/0.5, 28 uA |
-| top sources, fixed + ctl | 63/1 + 63/1, 45 + 45 uA | 25.2/1 + 15.5/1, 17 + 11 uA |
+| top sources, fixed + ctl | 7/1 + 119/1, 5 + 86 uA | 25.2/1 + 15.5/1, 17 + 11 uA |
 | PMOS cascodes | 80/0.5 | 29.6/0.5 |
 
 The pair uses L = 0.2 um because the sky130 PFET threshold rises steeply with L, and the tail needs headroom at 1.62 V. The pair's low intrinsic gain (about 30) is the main loss at the fold, and it still leaves 68 dB in ota1 and 66 dB in ota2.
