@@ -49,7 +49,11 @@ pending list.
      - Now: modulator bench runs from reset at every corner with headroom over
        the whole waveform. The reset short of x1 and x2 first never closed
        (a bootstrapped switch held on from power-up) and is now a
-       transmission gate. Later: release at a second phase; Icarus reset test.
+       transmission gate. The bench's ``release=0.5`` moves the rise of
+       rst_n into phi2; run once at tt on the extracted integrator 1 (commit
+       0a811c0, ``--at release=0.5``), it met every modulator row (cb_error
+       0.0051 %FS, x1_start 0.02 mV, int1 headroom 0.597 V). Later: Icarus
+       reset test.
    * - R4
      - At ss_cold a transmission gate does not conduct from about 0.85 to
        1.05 V, where the input, vcmi and several switches sat.
@@ -121,7 +125,8 @@ pending list.
      - The bootstrapped switch's plate pull-down now runs on the next phase,
        not on on_b, and OTA1's CMFB output switches take their bootstrap
        plate from the output again, so no charge leaves ctl each cycle.
-       Half the top current is under CMFB control.
+       Nearly all the top current is under CMFB control, and the drawn OTA
+       keeps clocks away from the CMFB nodes.
      - Now: rows int1_cm and int2_cm (at most 50 mV) and int1_start (at most
        5 mV) of the modulator bench at every corner; a mismatch row on the
        OTA output common mode.
@@ -176,7 +181,7 @@ pending list.
        modulator bench prints the summing-node common mode and its drift at
        every corner; the switch stress fixture of ``make ron-sweep`` at tt,
        ss_cold and ff_hot. Later (signoff/pending): R1, R5, what stays of the
-       bootswitch stress, and R3 until its run is recorded.
+       bootswitch stress.
    * - L1
      - The first drawn capacitor array put 790 fF on each summing node, with
        167 fF between them and unequal cross-couplings to the other side.

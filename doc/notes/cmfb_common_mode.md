@@ -41,10 +41,9 @@ Cc 0.3 V above the refresh voltage.
   the drag at turn-off lands on a node the OTA drives. This orientation once
   left a kick across the chopper reversal that read as offset (see the
   offset note), so the offset bench at ss_cold was run again on it.
-- Half of each top source is now under CMFB control (63 um fixed and 63 um
-  on ctl, in place of 84 and 42), which cuts the residual common-mode error
-  from the PMOS and NMOS mirror mismatch at ff_hot from 31 to 20 mV in the
-  ota1 bench.
+- More of each top source is under CMFB control (first 63 um of 126, then
+  119), which cuts the residual common-mode error from the PMOS and NMOS
+  mirror mismatch at ff_hot from 31 to 20 and then 10 mV in the ota1 bench.
 
 A 40-cycle modulator run at tt (a scratch copy of benches/modulator.sp
 through `signoff sim`) then read the x1 common mode 10 mV and the x2 common
@@ -65,3 +64,10 @@ still leaves 23.5 mV at tt, and there ctl sits 17.6 mV above the bias node
 against 3.8 mV on the schematic. The drawn OTA splits its mirrors into
 fingers of 14 to 22 um, which shifts their ratios slightly; we have not
 brought the schematic's devices in line with the drawn fingers.
+
+The whole CI run of 0a811c0 then read the x1 common mode 9.4, 32.1, 45.1 and
+65.0 mV above vdd/2 at ss_cold, tt, ss_hot and ff_hot, over the 50 mV row at
+ff_hot. The error is the current imbalance over the CMFB transconductance,
+so we put 119 of the 126 um of each top source under ctl (from 63). 40-cycle
+runs on the extracted integrator 1 then settled 5, 17 and 32 mV above vdd/2
+at ss_cold, tt and ff_hot.

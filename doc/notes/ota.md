@@ -145,7 +145,7 @@ kick that reaches x1. A wider input pair (120 um) changed the figure by less
 than 0.1 uVrms and was not kept. At L = 10 the sinks' gm falls by about a
 sixth at the same current, and they are still about half the OTA noise.
 
-The top sources were split 63/63 in place of 84/42 because the residual
+The top sources were first split 63/63 in place of 84/42 because the residual
 common-mode error is the PMOS and NMOS mirror mismatch over the CMFB
 transconductance, and at ff_hot the ota1 bench read 31.2 mV with the old
 split, over its 30 mV row. The cause of the much larger error inside the
@@ -161,6 +161,22 @@ and before the cascode change in the bootstrapped switch:
 | ss_cold | 68.4 | 78.5 | 93.2 | 9.7 | 11.3 | 259.6 |
 | ss_hot | 64.2 | 83.7 | 90.5 | 14.6 | 18.0 | 398.6 |
 | ff_hot | 63.8 | 81.5 | 89.9 | 20.1 | 31.7 | 559.2 |
+
+On the drawn integrator 1 the x1 common mode still read 65 mV above vdd/2
+at ff_hot in the modulator bench (CI run of 0a811c0), over the 50 mV row. We
+then put nearly all the top current under CMFB control (7/1 fixed and
+119/1 on ctl a side), which doubles the CMFB transconductance and halves the
+residual error. From `signoff sim signoff/kerchop.toml ota1 --corner C`:
+
+| corner | cm_shift_mv, 63/63 | cm_shift_mv, 7/119 | cm_pm_deg, 7/119 |
+| --- | --- | --- | --- |
+| tt | 2.9 | 1.3 | 89.5 |
+| ss_cold | 9.7 | 5.4 | 92.1 |
+| ss_hot | 14.6 | 7.1 | 90.0 |
+| ff_hot | 20.1 | 9.7 | 89.3 |
+
+Gain, phase margin and slew did not move by more than 0.2 dB, 0.1 degree
+and 0.1 V/us. The top sources keep 5 uA each that ctl cannot remove.
 
 The slew rate into the larger load is now 19 V/us at tt, under the 25 V/us of
 the plan. The phi2 kick is smaller in proportion, and the modulator bench

@@ -93,3 +93,24 @@ The bench's `minutes` is now 90, three times the slowest finished run.
 Four runs on the schematic, started while about twelve other simulations
 shared the eight cores, had not finished after the old 25 minutes.
 
+
+## Whole CI with the drawn integrator 1
+| Run | Jobs | Wall time | Notes |
+| --- | --- | --- | --- |
+| `bash .ci/run` on a clean clone of 0a811c0 | 8 | 45 min 21 s (2721 s) | a run with 2 jobs and a single modulator run shared the machine for most of it |
+| the same for 7c8cee8 | 8 | @FINAL@ | alone on the machine |
+| `JOBS=2 bash .ci/run` on a clean clone of b32abda | 2 | stopped after 72 min | see below |
+
+The run with 2 jobs had finished integrator 1's checks, the four modulator
+runs (two at a time, about 26 and 37 minutes a pair, with the 8-job run
+beside it for the second pair), and the ota1, ota2 and bias benches when we
+stopped it to free the machine. Still to run were the 20 offset samples at
+ss_cold (about 6 minutes each on the extracted integrator 1), the comparator
+at four corners and six mismatch samples, the clock generator with eight
+samples, the ten OTA mismatch samples and the OTA1 fault at four corners,
+about 90 more minutes two at a time. The whole run would then take well over
+the 120 minutes that CI allows, so on a machine with two cores the present
+check does not fit. The costs are the extracted integrator 1 (1.6 times the
+schematic's cost an iteration) in the modulator and in the 20 offset
+samples. Merging the fingers of each drawn device in the simulated netlist,
+or a shorter offset run, are the candidates; neither is done.
