@@ -129,7 +129,8 @@ pending list.
        keeps clocks away from the CMFB nodes.
      - Now: rows int1_cm and int2_cm (at most 50 mV) and int1_start (at most
        5 mV) of the modulator bench at every corner; a mismatch row on the
-       OTA output common mode.
+       OTA output common mode. int1_cm is met at three corners and missed at
+       ff_hot by the first cycles after reset (signoff/pending).
    * - C2
      - x1 was read 1 ns before p2d rises, inside the kick that integrator 2's
        sampling switches leave when p1d falls, up to 28 mV off.

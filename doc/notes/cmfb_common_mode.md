@@ -47,9 +47,9 @@ Cc 0.3 V above the refresh voltage.
 
 A 40-cycle modulator run at tt (a scratch copy of benches/modulator.sp
 through `signoff sim`) then read the x1 common mode 10 mV and the x2 common
-mode 8 mV above vdd/2. The rows int1_cm and int2_cm (at most 50 mV, read
-where x1 is read) and int1_start (at most 5 mV) now hold this at every
-corner in the modulator bench.
+mode 8 mV above vdd/2, on the schematic. The rows int1_cm and int2_cm (at
+most 50 mV, read where x1 is read) and int1_start (at most 5 mV) hold the
+modulator bench to it at every corner.
 
 ## On the drawn integrator 1
 The first extracted layout read the x1 common mode 77 mV above vdd/2 at tt
@@ -71,3 +71,16 @@ ff_hot. The error is the current imbalance over the CMFB transconductance,
 so we put 119 of the 126 um of each top source under ctl (from 63). 40-cycle
 runs on the extracted integrator 1 then settled 5, 17 and 32 mV above vdd/2
 at ss_cold, tt and ff_hot.
+
+## Still open
+The whole CI run of 7c8cee8 read 10.6 (ss_cold) to 75.3 mV (ff_hot), and
+int1_cm stays on the pending list. At ff_hot the common mode at the first
+counted cycle is 75.3 mV above vdd/2 and it falls to 32 mV within about ten
+cycles (62, 53, 46, 42 and 39 mV over cycles 1 to 5), where it stays for the
+rest of the run. Reset therefore leaves the CMFB at another equilibrium than
+the running loop. While reset holds the summing nodes at vcmi the OTA's input
+common mode differs from the running one by the 17 mV that the summing nodes
+settle to above vcmi at ff_hot, which changes the fold currents the CMFB
+must balance; that is our first suspect and has not been checked. Holding
+reset longer would not help, since the error is the reset equilibrium
+itself.

@@ -89,6 +89,10 @@ the machine:
 | tt | 230,980 | 40,978 | 28 min 44 s |
 | ss_cold | 220,570 | 39,866 | 27 min 48 s |
 
+In the CI run of 7c8cee8, alone on the machine with 8 jobs, the four
+modulator runs took 203,796 (ff_hot) to 220,675 (tt) iterations and 23 min
+41 s to 25 min 20 s each, and an offset sample at ss_cold 221 to 327 s.
+
 The bench's `minutes` is now 90, three times the slowest finished run.
 Four runs on the schematic, started while about twelve other simulations
 shared the eight cores, had not finished after the old 25 minutes.
@@ -98,7 +102,8 @@ shared the eight cores, had not finished after the old 25 minutes.
 | Run | Jobs | Wall time | Notes |
 | --- | --- | --- | --- |
 | `bash .ci/run` on a clean clone of 0a811c0 | 8 | 45 min 21 s (2721 s) | a run with 2 jobs and a single modulator run shared the machine for most of it |
-| the same for 7c8cee8 | 8 | @FINAL@ | alone on the machine |
+| the same for 7c8cee8 | 8 | 31 min 29 s (1889 s) | alone on the machine; SIGNOFF FAIL on int1_cm at ff_hot, now pending |
+| the same for c7a434b | 8 | 37 min 19 s (2239 s) | alone on the machine; SIGNOFF OPEN, int1_cm pending |
 | `JOBS=2 bash .ci/run` on a clean clone of b32abda | 2 | stopped after 72 min | see below |
 
 The run with 2 jobs had finished integrator 1's checks, the four modulator
