@@ -152,6 +152,25 @@ proc lay::fingers {name spec {split 0}} {
 #   {inst type w l nf gate NET sd {NET NET}} or {inst cell pins {{NET dx}..}}.
 # options: risers {NET left|right ...}, ports {NET {how ...}}, gap,
 #   fenced {CHANNEL {NET|shield ...}}, pairs {NET NET ...}, left {NET|shield ...}.
+# The wanted nets first, in their order, then the rest of pool. Each
+# "shield" in wanted becomes a new vss copy, noted in the caller's shield map.
+proc lay::shielded_order {wanted pool complaint count_name map_name} {
+    upvar $count_name count $map_name shield_of
+    set block {}
+    foreach net $wanted {
+        if {$net eq "shield"} {
+            set copy vss/[incr count]
+            set shield_of($copy) vss
+            lappend block $copy
+        } elseif {$net in $pool && $net ni $block} {
+            lappend block $net
+        } else {
+            error [format $complaint $net]
+        }
+    }
+    return [concat $block [lmap net $pool {expr {$net in $block ? [continue] : $net}}]]
+}
+
 proc lay::build {cell rows options} {
     variable track_w
     variable track_pitch
@@ -204,20 +223,11 @@ proc lay::build {cell rows options} {
         # sensitive net lies only beside the quiet nets chosen for it. Each
         # shield in the block adds a track tied to the vss riser.
         if {[dict exists $options fenced] && [dict exists [dict get $options fenced] $k]} {
-            set block {}
-            foreach net [dict get [dict get $options fenced] $k] {
-                if {$net eq "shield"} {
-                    set copy vss/[incr shield_count]
-                    set shield_of($copy) vss
-                    lappend shields($k) $copy
-                    lappend block $copy
-                } elseif {$net in $order && $net ni $block} {
-                    lappend block $net
-                } else {
-                    error "fenced net $net is not in channel $k"
-                }
+            set order [shielded_order [dict get [dict get $options fenced] $k] $order \
+                           "fenced net %s is not in channel $k" shield_count shield_of]
+            foreach net $order {
+                if {[info exists shield_of($net)]} { lappend shields($k) $net }
             }
-            set order [concat $block [lmap net $order {expr {$net in $block ? [continue] : $net}}]]
         }
         set tracks($k) $order
     }
@@ -241,20 +251,11 @@ proc lay::build {cell rows options} {
 
     # Left risers in a given order, with vss shields among them
     if {[dict exists $options left]} {
-        set given {}
-        foreach net [dict get $options left] {
-            if {$net eq "shield"} {
-                set copy vss/[incr shield_count]
-                set shield_of($copy) vss
-                set riser_width($copy) $riser_w
-                lappend given $copy
-            } elseif {$net in $left_nets && $net ni $given} {
-                lappend given $net
-            } else {
-                error "left riser $net is not a left riser"
-            }
+        set left_nets [shielded_order [dict get $options left] $left_nets \
+                           "left riser %s is not a left riser" shield_count shield_of]
+        foreach net $left_nets {
+            if {[info exists shield_of($net)]} { set riser_width($net) $riser_w }
         }
-        set left_nets [concat $given [lmap net $left_nets {expr {$net in $given ? [continue] : $net}}]]
     }
     set x 0.27
     foreach net $left_nets {
