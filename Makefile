@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build test unit signoff pending typical ron-sweep crossings clean
+.PHONY: all build test unit signoff pending typical ron-sweep crossings sine-headroom clean
 
 all: build
 
@@ -57,6 +57,17 @@ build/crossed/%.log: build/seq/chopper_seq.spice
 	@mkdir -p $(@D)
 	signoff sim sweeps/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
 	  --out build/crossed/$* > $@ 2>&1 || { cat $@; exit 1; }
+
+# LONG SINE
+# The -6 dBFS 5 kHz sine over 1100 cycles at ss_cold, for the headroom of both
+# integrators and OTA1's output cascodes (about two hours on one core).
+sine-headroom: build/long/modulator_sine.ss_cold.log
+	@grep -h ' = ' $<
+
+build/long/modulator_sine.ss_cold.log: build/seq/chopper_seq.spice build/layout/integrator1.gds
+	@mkdir -p $(@D)
+	signoff sim sweeps/long.toml modulator_sine --corner ss_cold --samples 0 \
+	  --out build/long/modulator_sine > $@ 2>&1 || { cat $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ kerchop modulator, +1/4 FS DC from reset, 200 counted cycles, chopping at fs/2
 * release=0.5 moves the rise of rst_n into phi2, for the second release phase
 .param release=0
 * reset, then 200 counted cycles and the phi1 that ends the last
-.param tstop={tclk+(218.75+2*release)*period}
+.param tstop={tclk+(234.75+2*release)*period}
 
 * SUPPLY AND REFERENCES
 * The references come from the bench through a small series resistance.
@@ -32,12 +32,13 @@ vinn_src inn_s 0 {vdd/2-vin/2}
 rinn inn_s inn 1k
 
 * CLOCK, RESET, RATE
-* rst_n is held low for 16 cycles, which lets the common-mode loops settle
-* from the operating point, and rises in phi1, so int_reset falls on the
-* second clk edge after it, the one that starts counted cycle 0.
+* rst_n is held low for 32 cycles, the power-up minimum, which lets OTA1's
+* CMFB settle from the operating point (its control node slews for about 11
+* cycles at ff_hot). It rises in phi1, so int_reset falls on the second clk
+* edge after it, the one that starts counted cycle 0.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
-vrst rst_s 0 pwl(0 0 {tclk+(16.3+release)*period} 0 {tclk+(16.3+release)*period+0.2n} {vdd})
+vrst rst_s 0 pwl(0 0 {tclk+(32.3+release)*period} 0 {tclk+(32.3+release)*period+0.2n} {vdd})
 rrst rst_s rst_n 200
 rrate0 rate0 0 1k
 rrate1 rate1 0 1k
@@ -51,15 +52,19 @@ cdout dout 0 20f
 .tran 1n {tstop} 0 5n
 
 * The post script finds the cycles from p1, p2d and int_reset, and the input
-* from the source nodes, so nothing here is repeated there.
+* from the source nodes, so nothing here is repeated there. The cascode source
+* nodes carry the names of the extracted integrator 1, so this deck needs the
+* drawn block.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset)
 + v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd)
++ v(xdut.xint1.xota_xcore_srcp) v(xdut.xint1.xota_xcore_srcn) v(xdut.xint1.xota_xcore_cascp) v(xdut.xint1.xota_xcore_cascn)
 run
 wrdata modulator.dat v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d)
 + v(xdut.int_reset) v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd)
++ v(xdut.xint1.xota_xcore_srcp) v(xdut.xint1.xota_xcore_srcn) v(xdut.xint1.xota_xcore_cascp) v(xdut.xint1.xota_xcore_cascn)
 rusage all
 .endc
 .end

@@ -187,6 +187,34 @@ proc measure::common_mode_error {times positive negative level at} {
     return [worst $result max]
 }
 
+# Excursion of a waveform from its final value between two times. Returns
+# the signed peak (the largest distance from final) and the overshoot, the
+# largest distance on the other side of final after the peak, as a magnitude.
+proc measure::excursion {times values start stop final} {
+    if {$stop <= $start} { error "empty excursion window" }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} { error "excursion window lies outside the waveform" }
+    set window {}
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $stop} { lappend window [expr {$v - $final}] }
+    }
+    if {[llength $window] == 0} { error "no point between $start and $stop" }
+    set peak 0.0
+    set at 0
+    set index 0
+    foreach d $window {
+        if {abs($d) > abs($peak)} {
+            set peak $d
+            set at $index
+        }
+        incr index
+    }
+    set overshoot 0.0
+    foreach d [lrange $window $at end] {
+        if {$d * $peak < 0 && abs($d) > $overshoot} { set overshoot [expr {abs($d)}] }
+    }
+    return [list $peak $overshoot]
+}
+
 # Transient iteration and timepoint counts from ngspice's rusage report.
 proc measure::solver_counts {text} {
     foreach {key label} {iterations {Transient iterations} timepoints {Transient timepoints}} {

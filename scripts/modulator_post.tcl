@@ -28,6 +28,10 @@ proc main {directory} {
     set source_n [measure::column $table *inn_s*]
     set supply [measure::column $table *vdd_src*]
     set current [measure::column $table i(vdd)]
+    set source_casn_p [measure::column $table *srcp)]
+    set source_casn_n [measure::column $table *srcn)]
+    set source_casp_p [measure::column $table *cascp)]
+    set source_casp_n [measure::column $table *cascn)]
     set vdd [lindex $supply end]
     set half [expr {$vdd / 2.0}]
 
@@ -54,6 +58,38 @@ proc main {directory} {
     # COMMON MODE
     set x1_cm [measure::common_mode_error $time $x1p $x1n $half $starts]
     set x2_cm [measure::common_mode_error $time $x2p $x2n $half $starts]
+
+    # PHI1 AFTER A CHOPPER REVERSAL
+    # At fs/2 the chopper reverses at the clk edge that starts every phi1.
+    # From the fall of p2d to the read, x1 takes that reversal and the load of
+    # Cs2. The peak, and any overshoot past the settled value, show the loop's
+    # damping in the phi1 state.
+    set x1_trace [lmap p $x1p n $x1n {expr {$p - $n}}]
+    set p2d_falls [measure::crossings $time $p2d $half fall]
+    set kicks {}
+    set overshoots {}
+    foreach read [lrange $starts 1 end] settled [lrange $x1 1 end] {
+        set begin ""
+        foreach fall $p2d_falls {
+            if {$fall < $read} { set begin $fall } else { break }
+        }
+        if {$begin eq ""} { error "no fall of p2d ahead of the read at $read" }
+        lassign [measure::excursion $time $x1_trace $begin $read $settled] peak overshoot
+        lappend kicks [expr {abs($peak)}]
+        lappend overshoots $overshoot
+    }
+
+    # OUTPUT CASCODES
+    # Least drain-source voltage of OTA1's output cascodes after release, from
+    # node voltages, because the extracted devices carry no names.
+    set casn_vds {}
+    foreach p $x1p n $x1n sp $source_casn_p sn $source_casn_n t $time {
+        if {$t >= $release} { lappend casn_vds [expr {min($p - $sp, $n - $sn)}] }
+    }
+    set casp_vsd {}
+    foreach p $x1p n $x1n sp $source_casp_p sn $source_casp_n t $time {
+        if {$t >= $release} { lappend casp_vsd [expr {min($sp - $p, $sn - $n)}] }
+    }
 
     # SUMMING NODES
     # Their common mode is set by reset and refreshed through Cs1 in every
@@ -106,6 +142,10 @@ proc main {directory} {
     puts [format "x1_start_mv = %.3f" [expr {abs([lindex $x1 0]) * 1e3}]]
     puts [format "x1_cm_mv = %.2f" [expr {$x1_cm * 1e3}]]
     puts [format "x2_cm_mv = %.2f" [expr {$x2_cm * 1e3}]]
+    puts [format "x1_chop_kick_mv = %.2f" [expr {[measure::worst $kicks max] * 1e3}]]
+    puts [format "x1_chop_overshoot_mv = %.3f" [expr {[measure::worst $overshoots max] * 1e3}]]
+    puts [format "casn_vds_min_v = %.4f" [measure::worst $casn_vds min]]
+    puts [format "casp_vsd_min_v = %.4f" [measure::worst $casp_vsd min]]
     puts [format "sum_cm_shift_mv = %.2f" [expr {$sum_shift * 1e3}]]
     puts [format "sum_cm_drift_mv = %.3f" [expr {$sum_drift * 1e3}]]
     puts "tran_iterations = [dict get $counts iterations]"

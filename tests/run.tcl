@@ -234,12 +234,18 @@ check_error "table, missing column" {measure::column [measure::read_table [file 
 # {time_offset x1 p1 p2d}, with phases as 0 or 1. p1 falls at 0.5P - 7.5 ns
 # and p2d crosses mid-supply at 0.5P - 0.5 ns. kick is added to x1 from
 # 0.5P - 5 ns to 0.5P - 1.5 ns, where integrator 2's switches kick it after
-# p1d falls, so a read 1 ns before p2d rises lands inside it.
-proc cycle_points {x x_next kick} {
+# p1d falls, so a read 1 ns before p2d rises lands inside it. ring {peak
+# overshoot} puts a kick of peak at 5 ns into phi1 and one of overshoot the
+# other way at 15 ns, both back by 30 ns.
+proc cycle_points {x x_next kick {ring {0.0 0.0}}} {
     set period 195.3125e-9
     set half [expr {0.5 * $period}]
+    lassign $ring peak overshoot
     return [list \
         [list 1e-10 $x 1 0] \
+        [list 5e-9 [expr {$x + $peak}] 1 0] \
+        [list 15e-9 [expr {$x - ($peak < 0 ? -1 : 1) * $overshoot}] 1 0] \
+        [list 30e-9 $x 1 0] \
         [list [expr {$half - 8e-9}] $x 1 0] \
         [list [expr {$half - 7e-9}] $x 0 0] \
         [list [expr {$half - 5e-9}] [expr {$x + $kick}] 0 0] \
@@ -277,6 +283,13 @@ check "common mode, high first" {measure::common_mode_error {0 1} {1.0 0.9} {0.9
 check "common mode, high last" {measure::common_mode_error {0 1} {0.9 1.0} {0.9 0.9} 0.9 {0 1}} 0.05 1e-12
 check "common mode below the level" {measure::common_mode_error {0 1} {0.8 0.9} {0.9 0.88} 0.9 {0 1}} 0.05 1e-12
 
+# EXCURSION
+check "excursion, peak up then overshoot down" {format "%.6f %.6f" {*}[measure::excursion {0 1 2 3 4} {0 0.5 -0.1 0.02 0} 0 4 0.0]} "0.500000 0.100000"
+check "excursion, peak down then overshoot up" {format "%.6f %.6f" {*}[measure::excursion {0 1 2 3 4} {0 -0.5 0.1 -0.02 0} 0 4 0.0]} "-0.500000 0.100000"
+check "excursion, a dip ahead of the peak is no overshoot" {format "%.6f %.6f" {*}[measure::excursion {0 1 2 3 4} {1.0 0.8 1.5 1.3 1.0} 0 4 1.0]} "0.500000 0.000000"
+check_error "excursion, empty window" {measure::excursion {0 1 2} {0 1 0} 2 1 0.0} "empty excursion window"
+check_error "excursion, window outside the waveform" {measure::excursion {0 1 2} {0 1 0} 1 3 0.0} "*outside the waveform"
+
 # SOLVER COUNTS
 set rusage "Total iterations = 4100\nTransient iterations = 4000\nTransient timepoints = 700\nTransient iterations for the last time point = 0\n"
 check "solver counts" {dict get [measure::solver_counts $rusage] iterations} 4000
@@ -290,12 +303,12 @@ check_error "solver counts missing" {measure::solver_counts "Total iterations = 
 # the cycles in kicked; x1_cm and x2_cm are dicts of common-mode shifts by
 # cycle; start is the state that reset leaves on x1.
 proc synthetic_run {path vin cycles args} {
-    array set option {late_y 0 kick 0.0 kicked {} x1_cm {} x2_cm {} start 0.0 sum_cm {}}
+    array set option {late_y 0 kick 0.0 kicked {} x1_cm {} x2_cm {} start 0.0 sum_cm {} ring {} cascode {}}
     array set option $args
     lassign [ideal_modulator $vin [expr {$cycles + 4}] 0.0 $option(start)] bits states
     set period 195.3125e-9
     set vdd 1.8
-    set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset) v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd)"]
+    set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset) v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd) v(xdut.xint1.xota_xcore_srcp) v(xdut.xint1.xota_xcore_srcn) v(xdut.xint1.xota_xcore_cascp) v(xdut.xint1.xota_xcore_cascn)"]
     set release [expr {2.0 * $period + 1e-9}]
     for {set n 0} {$n < [llength $bits]} {incr n} {
         set counted [expr {$n - 2}]
@@ -306,16 +319,18 @@ proc synthetic_run {path vin cycles args} {
         set cm1 [expr {[dict exists $option(x1_cm) $counted] ? [dict get $option(x1_cm) $counted] : 0.0}]
         set cm2 [expr {[dict exists $option(x2_cm) $counted] ? [dict get $option(x2_cm) $counted] : 0.0}]
         set cms [expr {[dict exists $option(sum_cm) $counted] ? [dict get $option(sum_cm) $counted] : 0.0}]
-        foreach point [cycle_points [lindex $states $n] [lindex $states [expr {$n + 1}]] $kick] {
+        set ring [expr {[dict exists $option(ring) $counted] ? [dict get $option(ring) $counted] : {0.0 0.0}}]
+        lassign [expr {[dict exists $option(cascode) $counted] ? [dict get $option(cascode) $counted] : {0.3 1.55}}] source_n source_p
+        foreach point [cycle_points [lindex $states $n] [lindex $states [expr {$n + 1}]] $kick $ring] {
             lassign $point offset x p1 p2d
             set t [expr {$n * $period + $offset}]
             set reset [expr {$t < $release ? $vdd : 0.0}]
             set level [expr {$offset >= 0.9 * $period ? $y_late : $y}]
-            lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e" $t \
+            lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e %.6f %.6f %.6f %.6f" $t \
                 [expr {0.9 + $cm1 + $x / 2}] [expr {0.9 + $cm1 - $x / 2}] [expr {0.95 + $cm2}] [expr {0.85 + $cm2}] \
                 $level [expr {$vdd * $p1}] [expr {$vdd * $p2d}] $reset \
                 [expr {0.46 + $cms + 0.001}] [expr {0.46 + $cms - 0.001}] 0.45 \
-                [expr {0.9 + $vin / 2}] [expr {0.9 - $vin / 2}] $vdd -1e-3]
+                [expr {0.9 + $vin / 2}] [expr {0.9 - $vin / 2}] $vdd -1e-3 $source_n $source_n $source_p $source_p]
         }
     }
     write_file $path "[join $rows \n]\n"
@@ -368,6 +383,29 @@ check "post script, start state reads its magnitude" {
     lassign [ideal_modulator -0.6 2 0.0 -0.1] bits states
     expr {[figure [post_run start -0.6 200 start -0.1] x1_start_mv] - abs([lindex $states 2]) * 1e3}
 } 0.0 1e-3
+check "post script, settled phi1" {expr {[figure $output x1_chop_kick_mv] + [figure $output x1_chop_overshoot_mv]}} 0.0 1e-3
+set ring_output [post_run ring 0.25 200 ring {20 {0.012 0.002} 150 {-0.008 0.003}}]
+check "post script, phi1 kick, larger first" {figure $ring_output x1_chop_kick_mv} 12.0 1e-2
+check "post script, phi1 overshoot, larger last" {figure $ring_output x1_chop_overshoot_mv} 3.0 1e-3
+check "post script, phi1 ring leaves the estimate" {figure $ring_output cb_error_pct} 0.0 1e-3
+proc least_output {vin {cycles 204}} {
+    lassign [ideal_modulator $vin $cycles] bits states
+    set least 1e9
+    foreach x [lrange $states 2 end] { set least [expr {min($least, 0.9 - abs($x) / 2)}] }
+    return $least
+}
+check "post script, NMOS cascode drain-source" {expr {[figure $output casn_vds_min_v] - ([least_output 0.25] - 0.3)}} 0.0 1e-4
+check "post script, PMOS cascode source-drain" {expr {[figure $output casp_vsd_min_v] - (1.55 - (1.8 - [least_output 0.25]))}} 0.0 1e-4
+set cascode_output [post_run cascode 0.25 200 cascode {40 {0.7 1.55} 90 {0.3 1.25}}]
+# Counted cycle c is cycle c + 2 of the synthetic run, and its points carry
+# the states c + 2 and c + 3.
+proc cycle_least {vin counted} {
+    lassign [ideal_modulator $vin 204] bits states
+    set n [expr {$counted + 2}]
+    return [expr {0.9 - max(abs([lindex $states $n]), abs([lindex $states [expr {$n + 1}]])) / 2}]
+}
+check "post script, NMOS cascode source raised on one cycle" {expr {[figure $cascode_output casn_vds_min_v] - ([cycle_least 0.25 40] - 0.7)}} 0.0 1e-4
+check "post script, PMOS cascode source lowered on one cycle" {expr {[figure $cascode_output casp_vsd_min_v] - (1.25 - (1.8 - [cycle_least 0.25 90]))}} 0.0 1e-4
 file mkdir [file join $work empty]
 check_error "post script, missing data" {exec tclsh $post [file join $work empty]} "*cannot read*"
 check_error "post script, run cut short" {post_run cut 0.25 150} "*need 201*"
@@ -375,6 +413,23 @@ file delete [file join $work run run.log]
 check_error "post script, missing simulator log" {exec tclsh $post [file join $work run]} "*cannot read*run.log*"
 write_file [file join $work run run.log] "Transient iterations = 219000\n"
 check_error "post script, simulator log without timepoints" {exec tclsh $post [file join $work run]} "*no 'Transient timepoints' line*"
+
+# SINE POST SCRIPT
+# The synthetic run of the ideal loop serves, written as sine.dat.
+set sine_post [file join $root scripts sine_post.tcl]
+proc sine_run {name vin cycles} {
+    global work sine_post
+    file mkdir [file join $work $name]
+    synthetic_run [file join $work $name sine.dat] $vin $cycles
+    return [exec tclsh $sine_post [file join $work $name]]
+}
+set sine_output [sine_run sine -0.3 1100]
+check "sine post script, x2 margin" {figure $sine_output int2_margin_v} 0.85 1e-6
+check "sine post script, x2 peak" {figure $sine_output x2_peak_v} 0.1 1e-6
+check "sine post script, NMOS cascode drain-source" {expr {[figure $sine_output casn_vds_min_v] - ([least_output -0.3 1104] - 0.3)}} 0.0 1e-4
+check "sine post script, iterations" {figure $sine_output tran_iterations} 219000
+check_error "sine post script, run cut short" {sine_run sine_cut -0.3 1000} "*need 1101*"
+check_error "sine post script, missing data" {exec tclsh $sine_post [file join $work empty]} "*cannot read*sine.dat*"
 
 # OFFSET POST SCRIPT
 # A synthetic offset run: leaky integrator at A = 562 with -300 uV over the

@@ -133,7 +133,7 @@ The layout picture also needs the klayout Python module of `$PYTHON_EXE`.
 | vrefp, vrefn | in | vcm +/- 0.5 V | reference, DAC levels +/-1.0 V differential |
 | vcm | in | vdd/2 | output common mode of both OTAs |
 | clk | in | 0 to vdd | 5.12 MHz master clock, 50 % duty |
-| rst_n | in | 0 to vdd | reset, active low, held low for at least 16 clk cycles after power-up |
+| rst_n | in | 0 to vdd | reset, active low, held low for at least 32 clk cycles after power-up |
 | rate1, rate0 | in | 0 to vdd | chopper rate: 00 fs/2, 01 fs/4, 10 fs/8, 11 fs/16 |
 | dout | out | 0 to vdd | bitstream, set early in phi1 and held for one period |
 

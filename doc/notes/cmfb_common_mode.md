@@ -72,15 +72,10 @@ so we put 119 of the 126 um of each top source under ctl (from 63). 40-cycle
 runs on the extracted integrator 1 then settled 5, 17 and 32 mV above vdd/2
 at ss_cold, tt and ff_hot.
 
-## Still open
-The whole CI run of 7c8cee8 read 10.6 (ss_cold) to 75.3 mV (ff_hot), and
-int1_cm stays on the pending list. At ff_hot the common mode at the first
-counted cycle is 75.3 mV above vdd/2 and it falls to 32 mV within about ten
-cycles (62, 53, 46, 42 and 39 mV over cycles 1 to 5), where it stays for the
-rest of the run. Reset therefore leaves the CMFB at another equilibrium than
-the running loop. While reset holds the summing nodes at vcmi the OTA's input
-common mode differs from the running one by the 17 mV that the summing nodes
-settle to above vcmi at ff_hot, which changes the fold currents the CMFB
-must balance; that is our first suspect and has not been checked. Holding
-reset longer would not help, since the error is the reset equilibrium
-itself.
+## After reset
+The whole CI run of 7c8cee8 read 10.6 (ss_cold) to 75.3 mV (ff_hot), over the
+row at ff_hot only in the first cycles after reset. The CMFB had not finished
+settling from the operating point in the 16 cycles of reset, and the power-up
+reset is now 32 cycles (see the note on the common-mode start-up). We had
+first suspected a different equilibrium under reset; saved traces of ctl and
+the Cc voltage showed that there is none.

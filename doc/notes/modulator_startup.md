@@ -15,6 +15,34 @@ three cycles from wherever it starts. A real power-up starts from discharged
 capacitors and has the same settling.
 
 ## Fix
-rst_n must stay low for at least 16 clock cycles after the supply and the
-clock are up. The modulator bench holds it low for 16 cycles. The datasheet
+rst_n must stay low for at least 32 clock cycles after the supply and the
+clock are up. The modulator bench holds it low for 32 cycles. The datasheet
 lists this as a reset requirement.
+
+## Why 32 and not 16
+The first requirement was 16 cycles. Once most of OTA1's top current was put
+under CMFB control (119 um of 126 in XMcm), the whole CI run of 7c8cee8 read
+the x1 common mode 75.3 mV above vdd/2 at the first counted cycle at ff_hot,
+falling to 32 mV within about ten cycles. A 58-cycle copy of the modulator
+bench at ff_hot on the extracted integrator 1, with ctl, the bias node and
+the CMFB plates saved, showed why:
+
+| cycle | x1 common mode - vcm (mV) | ctl - bias node (mV) | across Cc (mV) |
+|---|---|---|---|
+| 0 (operating point) | 928 | -832 | 1801 |
+| 5 | 908 | -330 | 1279 |
+| 10 | 811 | -17 | 868 |
+| 12 | 532 | 18 | 555 |
+| 17 (last in reset) | 98 | 18 | 120 |
+| 18 (first counted) | 75 | 18 | 97 |
+| 30 and later | 32 | 19 | 54 |
+
+The operating point leaves ctl 0.83 V below its working level. While x1 sits
+at the rail, each refresh moves ctl by about Cr/(Cr + Cc + Cg) of the error,
+where Cg is the 1.3 pF of the two XMcm gates, so ctl slews about 0.1 V a
+cycle and needs 11 cycles. Only then does the linear settling of a third of
+the error a cycle start, which needs about 15 more cycles to come within a
+few millivolts. The reset equilibrium is not different from the running one:
+the CMFB had simply not finished. With 32 cycles of reset the state at the
+first counted cycle is the one this run reached at cycle 33, within 1 mV of
+its settled 32 mV.
