@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build test unit signoff pending typical ron-sweep crossings sine-headroom clean
+.PHONY: all build test unit signoff pending typical ron-sweep crossings sine-headroom sndr-rates plots clean
 
 all: build
 
@@ -68,6 +68,25 @@ build/long/modulator_sine.ss_cold.log: build/seq/chopper_seq.spice build/layout/
 	@mkdir -p $(@D)
 	signoff sim sweeps/long.toml modulator_sine --corner ss_cold --samples 0 \
 	  --out build/long/modulator_sine > $@ 2>&1 || { cat $@; exit 1; }
+
+# MODEL SWEEPS AT EVERY CHOPPER RATE
+# The model's amplitude sweep at fs/2, fs/4, fs/8 and fs/16 at each corner,
+# with its block runs. Run with -j4; the logs stay in build/rates.
+RATE_CORNERS := tt ss_cold ss_hot ff_hot
+RATE_LOGS := $(foreach corner,$(RATE_CORNERS),build/rates/sndr_rates.$(corner).log)
+
+sndr-rates: $(RATE_LOGS)
+	@grep -H 'sndr_db\|dr_db\|peak_amplitude\|inband_noise' $^
+
+build/rates/sndr_rates.%.log: build/layout/integrator1.gds
+	@mkdir -p $(@D)
+	signoff sim sweeps/long.toml sndr_rates --corner $* --samples 0 \
+	  --out build/rates/$* > $@ 2>&1 || { cat $@; exit 1; }
+
+# DATASHEET CURVES
+# From the sndr runs of the last signoff run of signoff/kerchop.toml.
+plots:
+	tclsh scripts/plots.tcl build/signoff/kerchop
 
 clean:
 	rm -rf build

@@ -27,7 +27,11 @@ pending list.
      - Loops broken in both phase states with the real switch network;
        fixed loads of 1 pF on x1 and 0.5 pF on x2.
      - Now: ota1 and ota2 benches print both states and the worse, at every
-       corner. Later: x1 overshoot after a chopper reversal at ff_hot.
+       corner. The modulator bench prints x1's excursion in phi1 after each
+       chopper reversal and its overshoot past the settled value
+       (x1_chop_kick_mv, x1_chop_overshoot_mv); the CI run of 941fc6d read
+       kicks of 47 to 58 mV and overshoots of 0.10 to 0.23 mV (0.23 mV at
+       ff_hot), so the phi1 loop does not ring.
    * - R2
      - Offset bench DAC pattern +1, +1, -1, -1 from an unknown x1 reads
        0.25 V/A as offset (440 to 494 uV at 55 dB).
@@ -52,8 +56,10 @@ pending list.
        transmission gate. The bench's ``release=0.5`` moves the rise of
        rst_n into phi2; run once at tt on the extracted integrator 1 (commit
        0a811c0, ``--at release=0.5``), it met every modulator row (cb_error
-       0.0051 %FS, x1_start 0.02 mV, int1 headroom 0.597 V). Later: Icarus
-       reset test.
+       0.0051 %FS, x1_start 0.02 mV, int1 headroom 0.597 V). The sequencer
+       bench releases rst_n at different phases of clk, in phi2 among them,
+       and the Icarus reset test counts unknown outputs on the RTL and the
+       gate netlist (rows sequencer_bench and sequencer_reset).
    * - R4
      - At ss_cold a transmission gate does not conduct from about 0.85 to
        1.05 V, where the input, vcmi and several switches sat.
@@ -68,8 +74,15 @@ pending list.
      - medium
      - 1 pF on x1, slew budgeted for the kick, headroom from the continuous
        waveform.
-     - Now: int1_margin_v of the modulator bench at every corner. Later: least
-       Vds - Vdsat of OTA1's output cascodes; -6 dBFS sine over 1100 cycles.
+     - Now: int1_margin_v of the modulator bench at every corner, and the
+       least drain-source voltage of OTA1's output cascodes from node
+       voltages (casn_vds_min_v, casp_vsd_min_v). In the CI run of 941fc6d
+       the NMOS cascodes reach -0.05 V at ss_hot for a few ns at the phi2
+       kick, and sit at 0.115 V at the settled read against a Vdsat of
+       0.128 V there (doc/notes/cascode_margin.md), so they are at the edge
+       of saturation at ss_hot while the estimate still meets its row.
+       ``make sine-headroom`` runs the -6 dBFS sine over 1100 cycles at
+       ss_cold. Later (signoff/pending): the margin at ss_hot.
    * - R6
      - Noise taken as spot density over 20 kHz, three times too low in rms.
      - medium
@@ -129,8 +142,10 @@ pending list.
        keeps clocks away from the CMFB nodes.
      - Now: rows int1_cm and int2_cm (at most 50 mV) and int1_start (at most
        5 mV) of the modulator bench at every corner; a mismatch row on the
-       OTA output common mode. int1_cm is met at three corners and missed at
-       ff_hot by the first cycles after reset (signoff/pending).
+       OTA output common mode. The first cycles after reset missed int1_cm
+       at ff_hot (75.3 mV), because 16 cycles of reset did not let the CMFB
+       settle from the operating point; with the power-up reset at 32
+       cycles the CI run of 941fc6d read 6.5 to 32.5 mV.
    * - C2
      - x1 was read 1 ns before p2d rises, inside the kick that integrator 2's
        sampling switches leave when p1d falls, up to 28 mV off.
@@ -181,8 +196,9 @@ pending list.
        without mismatch (10.7 uV, the two patterns within 1.5 uV); the
        modulator bench prints the summing-node common mode and its drift at
        every corner; the switch stress fixture of ``make ron-sweep`` at tt,
-       ss_cold and ff_hot. Later (signoff/pending): R1, R5, what stays of the
-       bootswitch stress.
+       ss_cold and ff_hot. R1 and R5 are now run by the modulator bench
+       (see their rows). Later (signoff/pending): what stays of the
+       bootswitch stress, and the cascode margin at ss_hot.
    * - L1
      - The first drawn capacitor array put 790 fF on each summing node, with
        167 fF between them and unequal cross-couplings to the other side.

@@ -156,43 +156,48 @@ wrdata noise.dat all
 }]
 }
 
-proc main {} {
+# Runs the noise deck in directory and returns the estimate as a dict: noise,
+# ota and ktc in V rms over the band, cs1 in F, bandwidth in Hz, gain, terms,
+# and OTA1's input-referred thermal density (V/sqrt(Hz)) with its flicker
+# corner (Hz), for the model.
+proc estimate {directory header netlist root vdd temp} {
     global osr boltzmann
-    set root [pwd]
-    set directory [need_env SIGNOFF_DIR]
-    set vdd [need_env SIGNOFF_VDD]
-    set temp [need_env SIGNOFF_TEMP]
-    set netlist [need_env SIGNOFF_NETLIST]
     set int1 [integrator1 $netlist $root]
-    measure::write_file [file join $directory noise.sp] \
-        [deck [need_env SIGNOFF_HEADER] $netlist $root $vdd $int1]
+    measure::write_file [file join $directory noise.sp] [deck $header $netlist $root $vdd $int1]
     set drawn_ota [expr {[dict get $int1 drawn] ? [ota_devices [dict get $int1 text]] : {}}]
 
+    set here [pwd]
     cd $directory
-    if {[catch {exec ngspice -b noise.sp > noise.log 2>@1} message]} {
-        error "ngspice failed, see [file join $directory noise.log]: $message"
-    }
+    set failed [catch {exec ngspice -b noise.sp > noise.log 2>@1} message]
+    cd $here
+    if {$failed} { error "ngspice failed, see [file join $directory noise.log]: $message" }
 
     # GAIN AND LOOP CROSSOVER
     # The summing-node error is the feedthrough of Cs1 times 1/(1+T), so it
     # reaches 1/sqrt(2) of its high-frequency plateau where |T| is near 1.
-    set response [measure::read_table gain.dat]
+    set response [measure::read_table [file join $directory gain.dat]]
     set frequency [measure::column $response frequency]
     set dc_gain [lindex [measure::column $response gain] 0]
     set error [measure::column $response error]
     set plateau [measure::worst $error max]
     set bandwidth [measure::first_reach $frequency $error [expr {$plateau / sqrt(2.0)}]]
 
-    # OTA THERMAL NOISE
-    # Every noise term of a device inside OTA1 but its flicker term.
-    set table [measure::read_table noise.dat]
+    # OTA THERMAL AND FLICKER NOISE
+    # Every noise term of a device inside OTA1; the flicker terms are kept
+    # apart for the model's flicker corner.
+    set table [measure::read_table [file join $directory noise.dat]]
     set frequency [measure::column $table frequency]
     set terms 0
     set power [lrepeat [llength $frequency] 0.0]
+    set flicker [lrepeat [llength $frequency] 0.0]
     dict for {name values} $table {
         if {[dict get $int1 drawn]} {
             if {![regexp {^onoise\.m\.xint1\.([^.]+)\.} $name -> device] || $device ni $drawn_ota} { continue }
         } elseif {![string match "onoise.*.xint1.xota.*" $name]} {
+            continue
+        }
+        if {[regexp {\.1overf$} $name]} {
+            set flicker [lmap p $flicker v $values {expr {$p + $v * $v}}]
             continue
         }
         set device_thermal [regexp {\.(id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$} $name]
@@ -206,19 +211,38 @@ proc main {} {
     set output_rms [measure::integrate_noise $frequency $density [expr {10.0 * $bandwidth}]]
     set ota [expr {$output_rms / $dc_gain / sqrt($osr)}]
 
+    # Both are read at the first point at or above 100 Hz, where the thermal
+    # density is flat and the flicker density still falls as 1/f.
+    set index 0
+    while {$index < [llength $frequency] - 1 && [lindex $frequency $index] < 100.0} { incr index }
+    set low [lindex $frequency $index]
+    set thermal_power [lindex $power $index]
+    if {$thermal_power <= 0} { error "no thermal noise at $low Hz" }
+    set thermal_density [expr {sqrt($thermal_power) / $dc_gain}]
+    set flicker_corner [expr {$low * [lindex $flicker $index] / $thermal_power}]
+
     # KT/C
     set cs1 [lindex [measure::column $response cs1] 0]
     if {$cs1 <= 0} { error "Cs1 reads $cs1 F" }
     set kelvin [expr {$temp + 273.15}]
     set ktc [expr {sqrt(4.0 * $boltzmann * $kelvin / ($osr * $cs1))}]
 
-    puts [format "noise_uvrms = %.3f" [expr {sqrt($ota * $ota + $ktc * $ktc) * 1e6}]]
-    puts [format "ota_noise_uvrms = %.3f" [expr {$ota * 1e6}]]
-    puts [format "ktc_noise_uvrms = %.3f" [expr {$ktc * 1e6}]]
-    puts [format "cs1_pf = %.4f" [expr {$cs1 * 1e12}]]
-    puts [format "loop_bandwidth_mhz = %.2f" [expr {$bandwidth / 1e6}]]
-    puts [format "phi2_gain = %.4f" $dc_gain]
-    puts [format "ota_noise_terms = %d" $terms]
+    return [dict create noise [expr {sqrt($ota * $ota + $ktc * $ktc)}] ota $ota ktc $ktc cs1 $cs1 \
+        bandwidth $bandwidth gain $dc_gain terms $terms thermal_density $thermal_density flicker_corner $flicker_corner]
+}
+
+proc main {} {
+    set result [estimate [need_env SIGNOFF_DIR] [need_env SIGNOFF_HEADER] [need_env SIGNOFF_NETLIST] [pwd] \
+        [need_env SIGNOFF_VDD] [need_env SIGNOFF_TEMP]]
+    puts [format "noise_uvrms = %.3f" [expr {[dict get $result noise] * 1e6}]]
+    puts [format "ota_noise_uvrms = %.3f" [expr {[dict get $result ota] * 1e6}]]
+    puts [format "ktc_noise_uvrms = %.3f" [expr {[dict get $result ktc] * 1e6}]]
+    puts [format "cs1_pf = %.4f" [expr {[dict get $result cs1] * 1e12}]]
+    puts [format "loop_bandwidth_mhz = %.2f" [expr {[dict get $result bandwidth] / 1e6}]]
+    puts [format "phi2_gain = %.4f" [dict get $result gain]]
+    puts [format "ota_noise_terms = %d" [dict get $result terms]]
+    puts [format "thermal_density_nv = %.3f" [expr {[dict get $result thermal_density] * 1e9}]]
+    puts [format "flicker_corner_khz = %.3f" [expr {[dict get $result flicker_corner] / 1e3}]]
 }
 
 # The tests source this file for its procedures alone.

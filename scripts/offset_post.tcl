@@ -39,4 +39,7 @@ proc main {directory} {
     }
 }
 
-measure::run_post offset_post main
+# The model's characterisation sources this file for its procedures alone.
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    measure::run_post offset_post main
+}

@@ -479,6 +479,11 @@ file mkdir [file join $work offset_empty]
 check_error "offset post script, missing data" {exec tclsh $offset_post [file join $work offset_empty]} "*cannot read*"
 
 # RESULT
+# MODEL, SPECTRUM AND SEQUENCER
+foreach cases {characterise_cases.tcl sequencer_cases.tcl model_cases.tcl} {
+    source [file join $root tests $cases]
+}
+
 foreach failure $failures { puts "FAIL $failure" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,237 @@
+// Real-number model of the kerchop modulator, one update per clock cycle.
+module kerchop_model (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [1:0] rate,
+  input  real        vin,
+  output logic       y,
+  output logic       chop,
+  output logic       int_reset,
+  output real        x1,
+  output real        x2
+);
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real FS = 5.12e6;
+  localparam int  FLICKER_POLES = 9;
+  localparam real FLICKER_SPACING = 2.5;        // octaves
+  localparam real FLICKER_OVERSAMPLING = 64.0;
+
+  chopper_seq sequencer (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .rate      (rate),
+    .chop      (chop),
+    .int_reset (int_reset)
+  );
+
+  // PARAMETERS
+  real a1p, a1n, a2, b2;
+  real gain1, gain2;
+  real settle1, settle2;
+  real noise_v, thermal_density, flicker_corner_hz;
+  real offset1_v, residual_offset_v, comparator_offset_v;
+  real swing1_v, swing2_v;
+  real vref;
+  longint unsigned seed;
+
+  function automatic real need_real(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "kerchop_model: plusarg +%s=VALUE is missing", name);
+    return value;
+  endfunction
+
+  // RANDOM NUMBERS
+  // splitmix64 keeps the noise identical on every simulator for one seed.
+  // Each draw feeds one Box-Muller pair, and the second normal is kept for
+  // the next call.
+  longint unsigned random_state;
+  bit  spare_ready;
+  real spare;
+
+  function automatic real normal();
+    longint unsigned z;
+    real radius, angle;
+    if (spare_ready) begin
+      spare_ready = 0;
+      return spare;
+    end
+    random_state = random_state + 64'h9E37_79B9_7F4A_7C15;
+    z = random_state;
+    z = (z ^ (z >> 30)) * 64'hBF58_476D_1CE4_E5B9;
+    z = (z ^ (z >> 27)) * 64'h94D0_49BB_1331_11EB;
+    z = z ^ (z >> 31);
+    // (k + 0.5) / 2^32 is never 0, so the logarithm stays finite
+    radius = $sqrt(-2.0 * $ln((real'(z >> 32) + 0.5) / 4294967296.0));
+    angle  = 2.0 * PI * real'(z & 64'hFFFF_FFFF) / 4294967296.0;
+    spare = radius * $sin(angle);
+    spare_ready = 1;
+    return radius * $cos(angle);
+  endfunction
+
+  // FLICKER NOISE
+  // A bank of first-order sections with poles 2.5 octaves apart from 1 Hz.
+  // Each section's low-frequency density is matched to density^2 * corner / f
+  // at its pole, which keeps the sum within about 0.5 dB of 1/f from 10 Hz to
+  // fs/2. A section is drawn every 2^m cycles, at no less than 64 times its
+  // pole frequency, and interpolated linearly in between, which cuts the
+  // normals drawn per cycle from nine to about three.
+  // Every section starts from a draw of its stationary spread, because the
+  // lowest ones would otherwise take seconds of simulated time to fill in.
+  real    flicker_pole   [FLICKER_POLES];   // per draw
+  real    flicker_drive  [FLICKER_POLES];   // per draw
+  real    flicker_target [FLICKER_POLES];
+  real    flicker_slope  [FLICKER_POLES];
+  longint flicker_mask   [FLICKER_POLES];   // cycles between draws, less one
+  real    flicker_rise;
+  real    flicker_v;
+  longint cycle;
+
+  function automatic void flicker_setup();
+    real corner_power, weight, pole_hz, pole, spread;
+    longint interval;
+    corner_power = thermal_density * thermal_density * flicker_corner_hz;
+    weight = 2.0 * FLICKER_SPACING * $ln(2.0) * corner_power / PI;
+    flicker_v = 0.0;
+    flicker_rise = 0.0;
+    for (int k = 0; k < FLICKER_POLES; k++) begin
+      pole_hz = 2.0 ** (FLICKER_SPACING * k);
+      pole = $exp(-2.0 * PI * pole_hz / FS);
+      spread = (1.0 - pole) * $sqrt(weight * FS / (2.0 * pole_hz)) / $sqrt(1.0 - pole * pole);
+      interval = 1;
+      while (2.0 * interval * FLICKER_OVERSAMPLING * pole_hz <= FS) interval *= 2;
+      flicker_pole[k]   = pole ** interval;
+      flicker_drive[k]  = spread * $sqrt(1.0 - pole ** (2 * interval));
+      flicker_mask[k]   = interval - 1;
+      flicker_target[k] = spread * normal();
+      flicker_slope[k]  = 0.0;
+      flicker_v += flicker_target[k];
+    end
+    cycle = 0;
+  endfunction
+
+  // Sections are ordered by rising pole, so the later ones are drawn more
+  // often and the scan stops at the first section not due.
+  function automatic void flicker_step();
+    real next, slope;
+    for (int k = FLICKER_POLES - 1; k >= 0; k--) begin
+      if ((cycle & flicker_mask[k]) != 0) break;
+      next  = flicker_pole[k] * flicker_target[k] + flicker_drive[k] * normal();
+      slope = (next - flicker_target[k]) / (flicker_mask[k] + 1);
+      flicker_rise += slope - flicker_slope[k];
+      flicker_slope[k]  = slope;
+      flicker_target[k] = next;
+    end
+    flicker_v += flicker_rise;
+    cycle++;
+  endfunction
+
+  // INTEGRATOR STEP
+  // One transfer of a delaying SC integrator with an OTA of DC gain A, whose
+  // feedback factor is set by the sum of the input capacitors over Ci. The
+  // leak and the gain error are those of charge conservation at the summing
+  // node, and a fraction settle of the step is never transferred.
+  function automatic real transfer(input real state, input real charge, input real load,
+                                   input real gain, input real settle);
+    real settled;
+    settled = (state * (1.0 + 1.0 / gain) + charge) / (1.0 + (1.0 + load) / gain);
+    return state + (1.0 - settle) * (settled - state);
+  endfunction
+
+  function automatic real clip(input real value, input real limit);
+    if (value > limit)  return limit;
+    if (value < -limit) return -limit;
+    return value;
+  endfunction
+
+  // STATE
+  // Integrator 1 keeps one state a side (x1 = half_p + half_n), so the Cs1
+  // over Ci1 ratio of either side sets its own gain and leak.
+  real half_p, half_n;
+  real dac;
+  real chopped;
+  real sampled;
+  real excess;
+
+  initial begin
+    a1p                 = need_real("a1p");
+    a1n                 = need_real("a1n");
+    a2                  = need_real("a2");
+    b2                  = need_real("b2");
+    gain1               = need_real("gain1");
+    gain2               = need_real("gain2");
+    settle1             = need_real("settle1");
+    settle2             = need_real("settle2");
+    noise_v             = need_real("noise_v");
+    thermal_density     = need_real("thermal_density");
+    flicker_corner_hz   = need_real("flicker_corner_hz");
+    offset1_v           = need_real("offset1_v");
+    residual_offset_v   = need_real("residual_offset_v");
+    comparator_offset_v = need_real("comparator_offset_v");
+    swing1_v            = need_real("swing1_v");
+    swing2_v            = need_real("swing2_v");
+    vref                = need_real("vref");
+    if (!$value$plusargs("seed=%d", seed))
+      $fatal(1, "kerchop_model: plusarg +seed=VALUE is missing");
+
+    if (a1p <= 0.0 || a1n <= 0.0 || a2 <= 0.0 || b2 <= 0.0)
+      $fatal(1, "kerchop_model: capacitor ratios must be positive");
+    if (gain1 <= 0.0 || gain2 <= 0.0)
+      $fatal(1, "kerchop_model: OTA gains must be positive");
+    if (settle1 < 0.0 || settle1 >= 1.0 || settle2 < 0.0 || settle2 >= 1.0)
+      $fatal(1, "kerchop_model: settle1 and settle2 must lie in [0, 1)");
+    if (noise_v < 0.0 || thermal_density < 0.0 || flicker_corner_hz < 0.0)
+      $fatal(1, "kerchop_model: noise figures must not be negative");
+    if (swing1_v <= 0.0 || swing2_v <= 0.0 || vref <= 0.0)
+      $fatal(1, "kerchop_model: swings and vref must be positive");
+
+    random_state = seed;
+    spare_ready  = 0;
+    flicker_setup();
+    half_p = 0.0;
+    half_n = 0.0;
+    x1 = 0.0;
+    x2 = 0.0;
+    y  = 1'b0;
+  end
+
+  // COMPARATOR
+  always @(posedge clk) y <= (x2 + comparator_offset_v > 0.0);
+
+  // RESET
+  always @(posedge int_reset) begin
+    half_p = 0.0;
+    half_n = 0.0;
+    x1 = 0.0;
+    x2 = 0.0;
+  end
+
+  // TRANSFER
+  // vin, chop and y are taken at the end of phi1, and both integrators move
+  // in phi2 from the states they held in phi1.
+  always @(negedge clk) begin
+    flicker_step();
+    sampled = vin + noise_v * normal();
+    if (int_reset) begin
+      half_p = 0.0;
+      half_n = 0.0;
+      x1 = 0.0;
+      x2 = 0.0;
+    end else begin
+      dac = y ? vref : -vref;
+      chopped = (chop ? -1.0 : 1.0) * (offset1_v + flicker_v);
+      sampled += chopped + residual_offset_v - dac;
+
+      x2 = clip(transfer(x2, a2 * x1 - b2 * dac, a2 + b2, gain2, settle2), swing2_v);
+
+      half_p = transfer(half_p, 0.5 * a1p * sampled, a1p, gain1, settle1);
+      half_n = transfer(half_n, 0.5 * a1n * sampled, a1n, gain1, settle1);
+      excess = half_p + half_n - clip(half_p + half_n, swing1_v);
+      half_p -= 0.5 * excess;
+      half_n -= 0.5 * excess;
+      x1 = half_p + half_n;
+    end
+  end
+
+endmodule

@@ -111,7 +111,11 @@ make typical   # the whole modulator at the typical corner, prints the charge-ba
 make test      # what CI runs: build, signoff run on every configuration, pending list, unit tests
 ```
 
-`make layout` draws integrator 1 with Magic into build/layout/integrator1.gds
+`make sndr-rates` runs the model's amplitude sweep at every chopper rate and
+every corner (doc/notes/model.md has the result), `make plots` redraws the
+datasheet's model curves from the sndr runs of the last signoff run, and
+`make sine-headroom` runs the -6 dBFS sine over 1100 cycles at ss_cold
+(doc/notes/cascode_margin.md). `make layout` draws integrator 1 with Magic into build/layout/integrator1.gds
 (CI builds it before sign-off), and `make layout-png` redraws
 doc/integrator1_layout.png from it. `make ron-sweep` sweeps the on-resistance
 and the voltage stress of every switch type (doc/notes/clockgen_switches.md
@@ -121,8 +125,11 @@ crossed corners of sweeps/crossed.toml, outside CI (doc/notes/crossings.md).
 The project needs these tools on the path: `signoff` (the sign-off command of
 this machine; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN
 means every failure is on the pending list), ngspice, Yosys with read_slang,
-Magic, tclsh with tcllib, GNU make, and the sky130A PDK under `$PDK_ROOT`.
-The layout picture also needs the klayout Python module of `$PYTHON_EXE`.
+Magic, tclsh with tcllib, GNU make, Icarus Verilog (iverilog and vvp),
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (for the sequencer's
+flow), and the sky130A PDK under `$PDK_ROOT`. The layout picture also needs
+the klayout Python module of `$PYTHON_EXE`, and the model curves gnuplot
+(Debian's gnuplot-nox, which `make plots` installs when it is missing).
 
 ## Ports
 
@@ -144,10 +151,11 @@ The layout picture also needs the klayout Python module of `$PYTHON_EXE`.
 | spice/ | one subcircuit a block, and the top level kerchop |
 | layout/ | Magic Tcl that draws integrator 1 (ota1, bootswitch, capacitor array, top cell) and its picture |
 | rtl/ | chopper_seq.sv |
-| flow/ | Yosys synthesis script of the sequencer |
+| model/ | the real-number model and its record bench, the block characterisation, the spectrum code, the SNDR bench, and the sequencer's self-checking bench and reset test |
+| flow/ | Yosys synthesis script of the sequencer, and its OpenROAD flow (configuration, SDC, hooks and the script that runs it) |
 | benches/ | ngspice decks |
-| scripts/ | Tcl: netlist conversion, measurements, noise bench, switch sweep |
+| scripts/ | Tcl: netlist conversion, measurements, the modulator, noise and plot scripts, switch sweep |
 | signoff/ | configurations (kerchop, and integrator1 for the drawn block), locked limits, pending list |
-| sweeps/ | configuration of the crossed corners, outside CI |
-| tests/ | tests of the measurement scripts, and faults/ with the planted faults |
-| doc/ | design review table, design notes, layout picture |
+| sweeps/ | configurations outside CI: the crossed corners, and the long sine and chopper-rate runs |
+| tests/ | tests of the measurement and model scripts, cases/ with report texts they read, and faults/ with the planted faults |
+| doc/ | datasheet, design review table, design notes, layout picture and model curves |

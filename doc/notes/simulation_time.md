@@ -89,11 +89,17 @@ the machine:
 | tt | 230,980 | 40,978 | 28 min 44 s |
 | ss_cold | 220,570 | 39,866 | 27 min 48 s |
 
+The power-up reset grew from 16 to 32 cycles in 941fc6d. In its CI run the
+four modulator runs took 218,861 (ff_hot) to 237,035 (tt) iterations; their
+45 to 49 minutes each are not comparable with the earlier runs, because the
+machine was shared (see the table below).
+
 In the CI run of 7c8cee8, alone on the machine with 8 jobs, the four
 modulator runs took 203,796 (ff_hot) to 220,675 (tt) iterations and 23 min
 41 s to 25 min 20 s each, and an offset sample at ss_cold 221 to 327 s.
 
-The bench's `minutes` is now 90, three times the slowest finished run.
+The bench's `minutes` was 90, three times the slowest finished run, and is
+now 100, twice the 49 minutes of the shared run of 941fc6d.
 Four runs on the schematic, started while about twelve other simulations
 shared the eight cores, had not finished after the old 25 minutes.
 
@@ -105,6 +111,7 @@ shared the eight cores, had not finished after the old 25 minutes.
 | the same for 7c8cee8 | 8 | 31 min 29 s (1889 s) | alone on the machine; SIGNOFF FAIL on int1_cm at ff_hot, now pending |
 | the same for c7a434b | 8 | 37 min 19 s (2239 s) | alone on the machine; SIGNOFF OPEN, int1_cm pending |
 | `JOBS=2 bash .ci/run` on a clean clone of b32abda | 2 | stopped after 72 min | see below |
+| `bash .ci/run` on a clean clone of 941fc6d | 8 | 55 min 17 s (3317 s) | the 1100-cycle sine run, block characterisation runs and two Icarus and OpenROAD helpers shared the machine throughout (load average up to 16); SIGNOFF OPEN |
 
 The run with 2 jobs had finished integrator 1's checks, the four modulator
 runs (two at a time, about 26 and 37 minutes a pair, with the 8-job run
