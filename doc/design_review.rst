@@ -5,7 +5,7 @@ The plan was reviewed against the specification before any circuit existed,
 by reading and hand arithmetic, and a second reading of the plan and the
 specification added four cases (S1 to S4). A review of the landed circuit,
 read from the waveforms of a whole CI run, added C1 to C6, and drawing
-integrator 1 added L1. Each row gives the failing case,
+integrator 1 added L1, and the model's first sweep added M1. Each row gives the failing case,
 its severity, the fix, and the test or run that covers it. "Now" marks a test
 or run that exists in this tree; "later" marks one that is still on the
 pending list.
@@ -207,3 +207,13 @@ pending list.
        separates s_p and s_n, and ota1 sits beside the array.
      - Now: the noise row on the extracted integrator 1; the modulator bench
        on the extracted netlist at every corner.
+   * - M1
+     - The model's characterisation at ss_hot reads OTA1's swing, where its
+       open-loop gain has fallen to a tenth, as 0.52 V differential, and the
+       model clips x1 there, so its peak SNDR is 71.6 dB at -20 dBFS.
+     - high
+     - Not mended yet: the model can follow the measured transfer in place
+       of a hard clip, and OTA1 needs more swing at ss_hot (see R5).
+     - Now: row model_sndr at every corner (``make sndr-rates`` for every
+       chopper rate, doc/notes/model.md). Later (signoff/pending): the row at
+       ss_hot.

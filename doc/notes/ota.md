@@ -192,3 +192,18 @@ was rerouted (`signoff sim signoff/kerchop.toml noise --corner C`).
 - The sink widths were trimmed so that vocm = vcm at tt. The residual current mismatch between the PMOS and NMOS mirrors moves with vdd and temperature, and it appears as an offset of the output common mode equal to the mismatch over the CMFB transconductance (about 0.34 mS in ota1, 0.12 mS in ota2).
 - The slew margin is small (25.9 V/us in ota1). The cap-high corners add load, so ss may fall slightly below 25 V/us.
 - ota1 is 0.02 mW over its power budget, as a consequence of the slew requirement.
+
+## Gain under mismatch
+Over 8 mismatch samples at tt the loop-gain benches read 31 to 68 dB of DC
+gain, against 68 dB without mismatch. To tell the OTA from the bench, we ran
+the open-loop DC transfer that the model's characterisation uses
+(model/characterise.tcl: each OTA core with an ideal servo on ctl in place of
+the switched-capacitor CMFB, inputs at vcmi) on eight fixed-seed mismatch
+draws at tt, seeds 11 to 18, once by hand. The peak incremental gain stays
+at 66.9 to 68.2 dB for ota1_core (input offsets -2.2 to 2.9 mV, swings 0.89
+to 0.98 V differential) and 59.1 to 67.1 dB for ota2_core (offsets -1.3 to
+7.3 mV, the 59.1 dB with the 7.3 mV offset). The OTAs keep their gain under
+mismatch, and the low readings come from the loop-gain bench's DC operating
+point with the offset, which we have not traced further. No row asks for
+gain under mismatch.
+
