@@ -28,7 +28,7 @@ proc main {run} {
 
     # SPECTRUM AT THE PEAK, TT
     set spectrum [file join [dict get $folders tt] spectrum_rate0.txt]
-    gnuplot [subst {set terminal pngcairo size 720,420 font "DejaVu Sans,10"
+    gnuplot [subst {set terminal pngcairo size 720,420 font "DejaVu Sans,10" noenhanced
 set output "[file join $root doc model_spectrum.png]"
 set logscale x
 set xrange \[10:2.56e6\]
@@ -46,7 +46,7 @@ plot "$spectrum" skip 1 using 1:2 with lines linewidth 1 notitle
     foreach corner $corners {
         lappend plots "\"[file join [dict get $folders $corner] sndr_rate0.txt]\" skip 1 using 1:2 with linespoints title \"$corner\""
     }
-    gnuplot [subst {set terminal pngcairo size 720,420 font "DejaVu Sans,10"
+    gnuplot [subst {set terminal pngcairo size 720,420 font "DejaVu Sans,10" noenhanced
 set output "[file join $root doc model_sndr.png]"
 set xrange \[-125:5\]
 set yrange \[-10:100\]
