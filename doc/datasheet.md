@@ -1,0 +1,124 @@
+# kerchop datasheet
+
+kerchop is a chopper-stabilised, second-order, single-bit switched-capacitor
+delta-sigma modulator on SKY130. It is the front end of the telemetry ADC of
+a power-management chip and turns a differential input of up to +/-1.0 V
+into a 5.12 MHz bitstream whose 20 kHz band a decimator (not part of this
+block) reads at OSR 128. The OTA of the first integrator is chopped inside,
+at fs/2, fs/4, fs/8 or fs/16 chosen by two pins, which moves its offset and
+flicker noise out of the band.
+
+```
+ inp,inn -->[ integrator1 ]--x1-->[ integrator2 ]--x2-->[ comparator ]--y--> dout
+  vrefp,vrefn  ota1, chopped    ota2                preamp, latch, SR
+  vcm          Cs1 2 pF/Ci1 8 pF Cs2, Cd2/Ci2             |
+                  ^  ^                ^                    |
+ clk -->[ clockgen ]--phases, DAC gates (y), chopper drives, reset
+            ^ chop, int_reset
+ rst_n, rate[1:0] -->[ chopper_seq, sky130_fd_sc_hd cells ]
+                    [ biasgen ]--bias currents, vcmi--> analog blocks
+```
+
+The loop is the Boser-Wooley structure with two delaying integrators,
+a1 = b1 = 1/4 (one capacitor shared by input and DAC), a2 = 1/2 and
+b2 = 1/4, so the noise transfer is (1 - z^-1)^2 for any comparator gain.
+Integrator 1 is drawn (layout below); the other blocks are schematics with
+estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for analog and logic |
+| inp, inn | in | vcm +/- 0.5 V | signal, +/-1.0 V differential full scale |
+| vrefp, vrefn | in | vcm +/- 0.5 V | reference, DAC levels +/-1.0 V differential |
+| vcm | in | vdd/2 | output common mode of both OTAs |
+| clk | in | 0 to vdd | 5.12 MHz master clock, 50 % duty |
+| rst_n | in | 0 to vdd | reset, active low, asynchronous |
+| rate1, rate0 | in | 0 to vdd | chopper rate: 00 fs/2, 01 fs/4, 10 fs/8, 11 fs/16 |
+| dout | out | 0 to vdd | bitstream, 1 for a positive decision |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Clock | | 5.12 | | MHz |
+| Input, differential | -1.0 | | 1.0 | V |
+| Input and reference common mode | | vdd/2 | | V |
+| Reference, vrefp - vrefn | | 1.0 | | V |
+
+The references come from a bench source through 20 ohm in every run here,
+and the input through 1 kohm a side.
+
+## Timing
+
+- The rising edge of clk starts phi1. The comparator decides at the start
+  of phi1 and dout holds the decision for one period.
+- rst_n must stay low for at least 32 clk cycles after the supply and the
+  clock are up, so that OTA1's switched-capacitor CMFB settles from
+  power-up (its control node slews for about 11 cycles at ff_hot). A reset
+  during a conversion needs rst_n low for one cycle.
+- int_reset clears both integrators while rst_n is low and until the second
+  rising clk edge after rst_n rises. The cycle that this edge starts is the
+  first valid one.
+- chop changes only at a rising clk edge. A new code on rate takes effect at
+  the next chopper boundary, so a half period is never cut short. rate and
+  rst_n are timed as outputs of logic on the same clock, settled within a
+  fifth of a period.
+
+## Results
+
+Every figure comes from one run, `signoff run signoff/kerchop.toml
+--release` on the tree of 34676c6 (circuits, benches, model and scripts as in
+the last commit), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 125 C) and ff_hot (1.98 V, 125 C), except the comparator delay,
+which is from the CI run of 941fc6d (the same comparator and bench). Min and
+max are over those corners (over the 20 mismatch samples for the offset),
+and typ is tt. "Model" figures come from the real-number model with its
+parameters from block runs at the same corner; "extracted integrator 1"
+means integrator 1 was simulated from its layout and the other blocks from
+their schematics.
+
+| Quantity | Min | Typ (tt) | Max | Unit | Row's limit | From |
+|---|---|---|---|---|---|---|
+| Peak SNDR in 20 kHz, chopping at fs/2 | 71.58 | 84.61 | 85.94 | dB | at least 80 | model |
+| Dynamic range in 20 kHz (stretch) | 70.53 | 89.23 | 89.23 | dB | at least 86 (stretch) | model; not found at ss_cold |
+| Model against transistors, +1/4 FS estimate | 0.004 | 0.004 | 0.0075 | %FS | at most 0.2 | model and extracted integrator 1 |
+| Charge-balance error at +1/4 FS DC, 200 cycles | 0.0052 | 0.0052 | 0.0119 | %FS | at most 0.5 | extracted integrator 1 |
+| Input-referred offset, chopped at fs/2, 20 mismatch samples at ss_cold | 1.79 |  | 162.6 | uV | at most 500 | extracted integrator 1 |
+| Input-referred noise estimate, 20 kHz | 9.024 | 10.87 | 13.33 | uVrms | at most 15 | extracted integrator 1 |
+| Supply power | 1.065 | 1.065 | 1.065 | mW | at most 1.7 (tt) | extracted integrator 1 |
+| Integrator 1 output, least distance from a rail | 0.463 | 0.5989 | 0.6522 | V | at least 0.2 | extracted integrator 1 |
+| Integrator 2 output, least distance from a rail | 0.6035 | 0.7515 | 0.7815 | V | at least 0.2 | extracted integrator 1 |
+| OTA 1 DC gain | 63.65 | 67.88 | 68.47 | dB | at least 55 | schematic |
+| OTA 2 DC gain | 64.43 | 66.75 | 66.87 | dB | at least 55 | schematic |
+| OTA 1 phase margin, next stage as load | 78.51 | 79.85 | 83.65 | deg | at least 60 | schematic |
+| OTA 2 phase margin, next stage as load | 83.23 | 83.64 | 84.12 | deg | at least 60 | schematic |
+| Comparator strobe to settled y | 1.15 | 1.4 | 2.2 | ns | at most 20 (own row) | schematic, CI run of 941fc6d |
+| Sequencer worst setup slack, slow and fast, 5 % derate | 95.67 | 95.67 | 95.67 | ns | at least 0 | routed sequencer |
+| Sequencer worst hold slack, slow and fast, 5 % derate | 0.1191 | 0.1191 | 0.1191 | ns | at least 0 | routed sequencer |
+
+The model's peak SNDR misses its 80 dB row at ss_hot (71.58 dB at
+-20 dBFS), where OTA1's output swing is short (doc/notes/model.md); the row
+stands open, so kerchop is not signed off. The peak SNDR moves by about 1 dB
+with the chopper rate (doc/notes/model.md). The model curves below were
+drawn by scripts/plots.tcl (`make plots`) from the sndr runs of the same
+release run.
+
+## Curves
+
+The model's output spectrum at the peak SNDR (tt, chopping at fs/2, 65536
+points, Kaiser window with beta 20):
+
+![Output spectrum](model_spectrum.png)
+
+SNDR against input amplitude at each corner, on the model:
+
+![SNDR against amplitude](model_sndr.png)
+
+Layout of integrator 1, with its common-centroid capacitor array, ota1 and
+the bootstrapped switches:
+
+![Integrator 1 layout](integrator1_layout.png)
