@@ -82,7 +82,10 @@ pending list.
        0.128 V there (doc/notes/cascode_margin.md), so they are at the edge
        of saturation at ss_hot while the estimate still meets its row.
        ``make sine-headroom`` runs the -6 dBFS sine over 1100 cycles at
-       ss_cold. Later (signoff/pending): the margin at ss_hot.
+       ss_cold; its run on 941fc6d kept x1 0.428 V and x2 0.557 V inside the
+       rails, with x1 up to 0.626 V differential and the cascodes in
+       saturation at the reads. Later (signoff/pending): the margin at
+       ss_hot.
    * - R6
      - Noise taken as spot density over 20 kHz, three times too low in rms.
      - medium

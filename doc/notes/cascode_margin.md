@@ -44,5 +44,22 @@ bias) would restore the margin, and it is a change to the drawn OTA.
 The -6 dBFS 5 kHz sine over 1100 cycles at ss_cold runs with
 `make sine-headroom` (sweeps/long.toml, about two hours on one core).
 
-Its first run, on the tree of 941fc6d, had not finished when this note was
-written.
+Its first run (`make sine-headroom` on the tree of 941fc6d, 1,135,500
+transient iterations, 3 h 58 min on a shared machine) read:
+
+| Figure | Value |
+|---|---|
+| int1_margin_v, least distance of an x1 output from a rail | 0.428 V |
+| int2_margin_v, the same for x2 | 0.557 V |
+| x1_peak_v, largest differential x1 at the reads | 0.626 V |
+| x2_peak_v | 0.437 V |
+| casn_vds_min_v, NMOS cascodes, whole waveform | 0.020 V |
+| casp_vsd_min_v, PMOS cascodes, whole waveform | 0.080 V |
+
+At the settled reads the NMOS cascodes keep at least 0.243 V and the PMOS
+ones 0.291 V (read from sine.dat with the same scratch script), against
+Vdsat of 0.066 and 0.100 V at ss_cold, so the -6 dBFS sine keeps both
+integrators 0.43 V or more inside the rails and the cascodes in saturation
+at the reads at ss_cold. The 0.626 V that x1 reaches is more than the
+0.52 V at which OTA1's gain falls to a tenth at ss_hot, which is the
+model's miss there (doc/notes/model.md).
