@@ -14,12 +14,6 @@ source [file join $characterise::root scripts measure.tcl]
 source [file join $characterise::root scripts noise.tcl]
 source [file join $characterise::root scripts offset_post.tcl]
 
-proc characterise::need_env {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
-    return $env($name)
-}
-
 # RUNS
 # Each deck runs in a folder of its own, one thread, with the kit's settings.
 proc characterise::spiceinit {directory} {
@@ -332,6 +326,30 @@ proc characterise::comparator {directory header netlist vdd} {
     return [dict create offset [expr {($up + $down) / 2.0}] hysteresis [expr {$up - $down}]]
 }
 
+# BENCH DECKS
+# A bench's deck as signoff would run it under a command: the title is left
+# to the caller, a cell that the netlist already holds is not included
+# again, $ROOT is the project, and a .param named in parameters takes its
+# value. Returns the body and the texts of the files it still includes.
+proc characterise::bench_body {path netlist {parameters {}}} {
+    variable root
+    set cells [measure::read_file $netlist]
+    set body {}
+    set included {}
+    foreach line [lrange [split [measure::read_file $path] \n] 1 end] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> file]} {
+            if {[regexp {^spice/(\S+)\.spice$} $file -> cell] && [regexp -line "^\\.subckt\\s+$cell\\s" $cells]} { continue }
+            lappend included [measure::read_file [file join $root $file]]
+            set line ".include [file join $root $file]"
+        }
+        dict for {name value} $parameters {
+            if {[regexp "^\\.param $name=" $line]} { set line ".param $name=$value" }
+        }
+        lappend body $line
+    }
+    return [list [join $body \n] $included]
+}
+
 # CHOPPED OFFSET
 # The offset bench's deck, on one fixed mismatch draw: the drift over the
 # chopped cycles is the residual offset, and over the cycles with chop held
@@ -339,17 +357,8 @@ proc characterise::comparator {directory header netlist vdd} {
 proc characterise::offset_deck {header netlist} {
     variable root
     variable seeds
-    set text [measure::read_file [file join $root benches offset.sp]]
-    set cells [measure::read_file $netlist]
-    set body {}
-    foreach line [lrange [split $text \n] 1 end] {
-        if {[regexp {^\.include\s+\$ROOT/spice/(\S+)\.spice} $line -> cell]} {
-            if {[regexp -line "^\\.subckt\\s+$cell\\s" $cells]} { continue }
-            set line [string map [list {$ROOT} $root] $line]
-        }
-        lappend body $line
-    }
-    return "[preamble {kerchop chopped offset, one mismatch draw} $header $netlist [dict get $seeds offset]]\n[join $body \n]\n"
+    set body [lindex [bench_body [file join $root benches offset.sp] $netlist] 0]
+    return "[preamble {kerchop chopped offset, one mismatch draw} $header $netlist [dict get $seeds offset]]\n$body\n"
 }
 
 proc characterise::offset_result {directory} {
@@ -364,10 +373,10 @@ proc characterise::parameters {directory} {
     variable osr
     variable transfer_time
     variable root
-    set header [need_env SIGNOFF_HEADER]
-    set netlist [need_env SIGNOFF_NETLIST]
-    set vdd [need_env SIGNOFF_VDD]
-    set temp [need_env SIGNOFF_TEMP]
+    set header [measure::need_env SIGNOFF_HEADER]
+    set netlist [measure::need_env SIGNOFF_NETLIST]
+    set vdd [measure::need_env SIGNOFF_VDD]
+    set temp [measure::need_env SIGNOFF_TEMP]
     set int1 [integrator1 $netlist $root]
 
     set offset_dir [file join $directory offset]

@@ -19,6 +19,13 @@ proc measure::read_file {path} {
     return $text
 }
 
+# ENVIRONMENT
+proc measure::need_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
+    return $env($name)
+}
+
 # TABLES
 # Reads a whitespace table written by ngspice's wrdata with wr_singlescale and
 # wr_vecnames: one header line of names, then rows of numbers.

@@ -32,25 +32,11 @@ proc standard_cells {texts library} {
 }
 
 proc transistor_deck {root header netlist library parameters} {
-    set text [measure::read_file [file join $root benches modulator.sp]]
-    set cells [measure::read_file $netlist]
-    set body {}
-    set included {}
-    foreach line [lrange [split $text \n] 1 end] {
-        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> path]} {
-            if {[regexp {^spice/(\S+)\.spice$} $path -> cell] && [regexp -line "^\\.subckt\\s+$cell\\s" $cells]} { continue }
-            lappend included [measure::read_file [file join $root $path]]
-            set line ".include [file join $root $path]"
-        }
-        dict for {name value} $parameters {
-            if {[regexp "^\\.param $name=" $line]} { set line ".param $name=$value" }
-        }
-        lappend body $line
-    }
+    lassign [characterise::bench_body [file join $root benches modulator.sp] $netlist $parameters] body included
     measure::write_file [file join [file dirname $header] standard_cells.spice] [standard_cells $included $library]
     return "[characterise::preamble {kerchop modulator, transistors} $header $netlist]
 .include [file join [file dirname $header] standard_cells.spice]
-[join $body \n]
+$body
 "
 }
 
@@ -79,10 +65,10 @@ proc figures {text} {
 
 proc main {} {
     global root cycles a1 vref full_scale
-    set kit_cells [file join [characterise::need_env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set directory [characterise::need_env SIGNOFF_DIR]
-    set header [characterise::need_env SIGNOFF_HEADER]
-    set netlist [characterise::need_env SIGNOFF_NETLIST]
+    set kit_cells [file join [measure::need_env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set directory [measure::need_env SIGNOFF_DIR]
+    set header [measure::need_env SIGNOFF_HEADER]
+    set netlist [measure::need_env SIGNOFF_NETLIST]
     set parameters [bench_parameters]
 
     # TRANSISTORS, BESIDE THE BLOCK RUNS

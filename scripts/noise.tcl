@@ -7,12 +7,6 @@ source [file join [file dirname [info script]] measure.tcl]
 set osr 128
 set boltzmann 1.380649e-23
 
-proc need_env {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
-    return $env($name)
-}
-
 # INTEGRATOR 1
 # Where integrator1 is drawn, the netlist that signoff simulates holds it
 # flat, with the schematic's net names joined by underscores (xota/ctl becomes
@@ -232,8 +226,8 @@ proc estimate {directory header netlist root vdd temp} {
 }
 
 proc main {} {
-    set result [estimate [need_env SIGNOFF_DIR] [need_env SIGNOFF_HEADER] [need_env SIGNOFF_NETLIST] [pwd] \
-        [need_env SIGNOFF_VDD] [need_env SIGNOFF_TEMP]]
+    set result [estimate [measure::need_env SIGNOFF_DIR] [measure::need_env SIGNOFF_HEADER] [measure::need_env SIGNOFF_NETLIST] [pwd] \
+        [measure::need_env SIGNOFF_VDD] [measure::need_env SIGNOFF_TEMP]]
     puts [format "noise_uvrms = %.3f" [expr {[dict get $result noise] * 1e6}]]
     puts [format "ota_noise_uvrms = %.3f" [expr {[dict get $result ota] * 1e6}]]
     puts [format "ktc_noise_uvrms = %.3f" [expr {[dict get $result ktc] * 1e6}]]
