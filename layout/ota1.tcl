@@ -19,7 +19,7 @@ set ota1_sizes {
     XMsink2  {type nfet_01v8     w 216 l 10}
     XMnb2    {type nfet_01v8     w 2.5 l 0.5}
     XMnc2    {type nfet_01v8     w 2.5 l 0.5}
-    XMnc1    {type nfet_01v8     w 0.5 l 2.5}
+    XMnc1    {type nfet_01v8     w 0.5 l 2}
     XMpc2    {type pfet_01v8     w 5   l 0.5}
     XMpc1    {type pfet_01v8     w 0.42 l 0.56}
     XMchi1   {type nfet_01v8_lvt w 2   l 0.2}

@@ -173,6 +173,42 @@ proc characterise::merge_sweeps {inputs1 outputs1 inputs2 outputs2} {
     return [list $inputs $outputs]
 }
 
+# The transfer as the model takes it: the input shifted so that the output
+# crosses zero at zero, the systematic offset that the offset deck already
+# gives, and cut where the output stops rising on either side, which is the
+# end of the OTA's swing. Returns the inputs and outputs, rising.
+proc characterise::transfer_table {inputs outputs} {
+    if {[llength $inputs] != [llength $outputs]} { error "input and output lists differ in length" }
+    if {[llength $inputs] < 3} { error "need at least three points of the transfer" }
+    set order [lsort -real -indices $inputs]
+    set inputs [lmap i $order {lindex $inputs $i}]
+    set outputs [lmap i $order {lindex $outputs $i}]
+    set zero ""
+    for {set k 1} {$k < [llength $inputs]} {incr k} {
+        set y0 [lindex $outputs $k-1]
+        set y1 [lindex $outputs $k]
+        if {$y0 <= 0.0 && $y1 > 0.0} {
+            set zero $k
+            set x0 [lindex $inputs $k-1]
+            set shift [expr {$x0 + ([lindex $inputs $k] - $x0) * (0.0 - $y0) / ($y1 - $y0)}]
+            break
+        }
+    }
+    if {$zero eq ""} { error "the output never rises through zero" }
+    set last [expr {[llength $inputs] - 1}]
+    set high $zero
+    while {$high < $last && [lindex $outputs $high+1] > [lindex $outputs $high]} { incr high }
+    set low [expr {$zero - 1}]
+    while {$low > 0 && [lindex $outputs $low-1] < [lindex $outputs $low]} { incr low -1 }
+    set table_inputs [lmap x [lrange $inputs $low $high] {expr {$x - $shift}}]
+    return [list $table_inputs [lrange $outputs $low $high]]
+}
+
+proc characterise::write_transfer {path inputs outputs} {
+    set lines [lmap x $inputs y $outputs {format "%.10e %.10e" $x $y}]
+    measure::write_file $path "[join $lines \n]\n"
+}
+
 # The differential unity-gain frequency of the open-loop response.
 proc characterise::unity_frequency {frequencies magnitudes} {
     set previous_f ""
@@ -237,9 +273,11 @@ proc characterise::ota {directory header netlist vdd core load} {
     }
     lassign [merge_sweeps {*}$points] inputs outputs
     lassign [gain_and_swing $inputs $outputs] gain swing
+    set table [file join $directory transfer_table.txt]
+    write_transfer $table {*}[transfer_table $inputs $outputs]
     set open [measure::read_table [file join $directory open.dat]]
     set unity [unity_frequency [measure::column $open frequency] [measure::column $open gain]]
-    return [dict create gain $gain swing $swing unity $unity]
+    return [dict create gain $gain swing $swing unity $unity table $table]
 }
 
 # COMPARATOR
@@ -417,6 +455,7 @@ proc characterise::parameters {directory} {
         offset1_v [dict get $offset raw] residual_offset_v [dict get $offset residual] \
         comparator_offset_v [dict get $comparator offset] \
         swing1_v [dict get $ota1 swing] swing2_v [dict get $ota2 swing] \
+        transfer1 [dict get $ota1 table] transfer2 [dict get $ota2 table] \
         vref 1.0]
 }
 

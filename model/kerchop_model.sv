@@ -16,6 +16,7 @@ module kerchop_model (
   localparam int  FLICKER_POLES = 9;
   localparam real FLICKER_SPACING = 2.5;        // octaves
   localparam real FLICKER_OVERSAMPLING = 64.0;
+  localparam int  TABLE_POINTS = 1024;          // most points of an OTA transfer
 
   chopper_seq sequencer (
     .clk       (clk),
@@ -34,6 +35,7 @@ module kerchop_model (
   real swing1_v, swing2_v;
   real vref;
   longint unsigned seed;
+  string transfer1, transfer2;
 
   function automatic real need_real(input string name);
     real value;
@@ -127,32 +129,111 @@ module kerchop_model (
     cycle++;
   endfunction
 
-  // INTEGRATOR STEP
-  // One transfer of a delaying SC integrator with an OTA of DC gain A, whose
-  // feedback factor is set by the sum of the input capacitors over Ci. The
-  // leak and the gain error are those of charge conservation at the summing
-  // node, and a fraction settle of the step is never transferred.
-  function automatic real transfer(input real state, input real charge, input real load,
-                                   input real gain, input real settle);
-    real settled;
-    settled = (state * (1.0 + 1.0 / gain) + charge) / (1.0 + (1.0 + load) / gain);
-    return state + (1.0 - settle) * (settled - state);
+  // OTA TRANSFERS
+  // Each OTA is its open-loop differential transfer, vod against vid, held
+  // as a table of rising points. Given a file (+transfer1=PATH), the table is
+  // the measured transfer; without one it is a straight line of slope gain
+  // that ends at +/-swing, a finite gain with a hard clip. The table's ends
+  // are the OTA's output limits.
+  real table_in  [2][TABLE_POINTS];
+  real table_out [2][TABLE_POINTS];
+  int  table_size [2];
+
+  function automatic void line_table(input int ota, input real gain, input real swing);
+    table_size[ota] = 2;
+    table_in[ota][0]  = -swing / gain;
+    table_out[ota][0] = -swing;
+    table_in[ota][1]  = swing / gain;
+    table_out[ota][1] = swing;
   endfunction
 
-  function automatic real clip(input real value, input real limit);
-    if (value > limit)  return limit;
-    if (value < -limit) return -limit;
-    return value;
+  // One "vid vod" pair a line, both rising.
+  function automatic void read_table(input int ota, input string path);
+    int handle, count, k;
+    real vid, vod;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "kerchop_model: cannot read the OTA transfer %s", path);
+    count = 0;
+    while ($fscanf(handle, "%f %f\n", vid, vod) == 2) begin
+      if (count == TABLE_POINTS) $fatal(1, "kerchop_model: %s has more than %0d points", path, TABLE_POINTS);
+      table_in[ota][count]  = vid;
+      table_out[ota][count] = vod;
+      count++;
+    end
+    if (!$feof(handle)) $fatal(1, "kerchop_model: %s line %0d is not a pair of numbers", path, count + 1);
+    $fclose(handle);
+    if (count < 2) $fatal(1, "kerchop_model: %s has fewer than two points", path);
+    for (k = 1; k < count; k++)
+      if (table_in[ota][k] <= table_in[ota][k-1] || table_out[ota][k] <= table_out[ota][k-1])
+        $fatal(1, "kerchop_model: %s does not rise at line %0d", path, k + 1);
+    if (table_out[ota][0] >= 0.0 || table_out[ota][count-1] <= 0.0)
+      $fatal(1, "kerchop_model: %s does not span zero output", path);
+    table_size[ota] = count;
+  endfunction
+
+  // The input that holds the output at x: the summing-node error.
+  function automatic real error_at(input int ota, input real x);
+    int low, high, middle;
+    low = 0;
+    high = table_size[ota] - 1;
+    if (x <= table_out[ota][low])  return table_in[ota][low];
+    if (x >= table_out[ota][high]) return table_in[ota][high];
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (table_out[ota][middle] <= x) low = middle;
+      else high = middle;
+    end
+    return table_in[ota][low] + (x - table_out[ota][low]) * (table_in[ota][high] - table_in[ota][low])
+                                / (table_out[ota][high] - table_out[ota][low]);
+  endfunction
+
+  // Left side of the charge balance below, at table point k.
+  function automatic real balance_at(input int ota, input int k, input real load);
+    return table_out[ota][k] + (1.0 + load) * table_in[ota][k];
+  endfunction
+
+  // INTEGRATOR STEP
+  // One transfer of a delaying SC integrator, whose feedback factor is set by
+  // load, the sum of its input capacitors over Ci. Charge conservation at
+  // the summing node, which sits at the OTA's input error e(x), gives
+  //     x' + (1 + load) e(x') = x + e(x) + charge,
+  // whose left side rises with x'. It is solved on the table's segments,
+  // where it is linear. Past the table's ends the output stays at the end,
+  // and the charge that would move it further is lost. A fraction settle of
+  // the step is never transferred.
+  function automatic real transfer(input int ota, input real state, input real charge,
+                                   input real load, input real settle);
+    int low, high, middle;
+    real target, settled;
+    target = state + error_at(ota, state) + charge;
+    low = 0;
+    high = table_size[ota] - 1;
+    if (target <= balance_at(ota, low, load)) begin
+      settled = table_out[ota][low];
+    end else if (target >= balance_at(ota, high, load)) begin
+      settled = table_out[ota][high];
+    end else begin
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (balance_at(ota, middle, load) <= target) low = middle;
+        else high = middle;
+      end
+      settled = table_out[ota][low] + (target - balance_at(ota, low, load))
+                * (table_out[ota][high] - table_out[ota][low])
+                / (balance_at(ota, high, load) - balance_at(ota, low, load));
+    end
+    return state + (1.0 - settle) * (settled - state);
   endfunction
 
   // STATE
   // Integrator 1 keeps one state a side (x1 = half_p + half_n), so the Cs1
-  // over Ci1 ratio of either side sets its own gain and leak.
+  // over Ci1 ratio of either side sets its own gain and leak. Each side is
+  // stepped as if both sides sat where it does: a differential output of
+  // twice its state, on twice its charge.
   real half_p, half_n;
   real dac;
   real chopped;
   real sampled;
-  real excess;
 
   initial begin
     a1p                 = need_real("a1p");
@@ -174,6 +255,8 @@ module kerchop_model (
     vref                = need_real("vref");
     if (!$value$plusargs("seed=%d", seed))
       $fatal(1, "kerchop_model: plusarg +seed=VALUE is missing");
+    if (!$value$plusargs("transfer1=%s", transfer1)) transfer1 = "";
+    if (!$value$plusargs("transfer2=%s", transfer2)) transfer2 = "";
 
     if (a1p <= 0.0 || a1n <= 0.0 || a2 <= 0.0 || b2 <= 0.0)
       $fatal(1, "kerchop_model: capacitor ratios must be positive");
@@ -185,6 +268,11 @@ module kerchop_model (
       $fatal(1, "kerchop_model: noise figures must not be negative");
     if (swing1_v <= 0.0 || swing2_v <= 0.0 || vref <= 0.0)
       $fatal(1, "kerchop_model: swings and vref must be positive");
+
+    if (transfer1 != "") read_table(0, transfer1);
+    else line_table(0, gain1, swing1_v);
+    if (transfer2 != "") read_table(1, transfer2);
+    else line_table(1, gain2, swing2_v);
 
     random_state = seed;
     spare_ready  = 0;
@@ -223,13 +311,10 @@ module kerchop_model (
       chopped = (chop ? -1.0 : 1.0) * (offset1_v + flicker_v);
       sampled += chopped + residual_offset_v - dac;
 
-      x2 = clip(transfer(x2, a2 * x1 - b2 * dac, a2 + b2, gain2, settle2), swing2_v);
+      x2 = transfer(1, x2, a2 * x1 - b2 * dac, a2 + b2, settle2);
 
-      half_p = transfer(half_p, 0.5 * a1p * sampled, a1p, gain1, settle1);
-      half_n = transfer(half_n, 0.5 * a1n * sampled, a1n, gain1, settle1);
-      excess = half_p + half_n - clip(half_p + half_n, swing1_v);
-      half_p -= 0.5 * excess;
-      half_n -= 0.5 * excess;
+      half_p = 0.5 * transfer(0, 2.0 * half_p, a1p * sampled, a1p, settle1);
+      half_n = 0.5 * transfer(0, 2.0 * half_n, a1n * sampled, a1n, settle1);
       x1 = half_p + half_n;
     end
   end

@@ -6,6 +6,9 @@ namespace eval records {
         flicker_corner_hz offset1_v residual_offset_v comparator_offset_v
         swing1_v swing2_v vref
     }
+    # Files of the measured OTA transfers, which take the place of gain and
+    # swing in the model when given.
+    variable table_names {transfer1 transfer2}
     variable sources {rtl/chopper_seq.sv model/kerchop_model.sv model/kerchop_tb.sv}
 
     variable fs 5.12e6
@@ -64,8 +67,9 @@ proc records::compile {directory} {
 # the options win, so one parameter set runs under several seeds.
 proc records::plusargs {parameters options} {
     variable parameter_names
+    variable table_names
     foreach name [dict keys $parameters] {
-        if {$name ni $parameter_names && $name ne "seed"} { error "unknown model parameter '$name'" }
+        if {$name ni $parameter_names && $name ni $table_names && $name ne "seed"} { error "unknown model parameter '$name'" }
     }
     set arguments {}
     foreach name $parameter_names {
@@ -73,6 +77,13 @@ proc records::plusargs {parameters options} {
         set value [dict get $parameters $name]
         if {![finite $value]} { error "model parameter $name = '$value' is not a finite number" }
         lappend arguments [format "+%s=%.17g" $name $value]
+    }
+    foreach name $table_names {
+        if {![dict exists $parameters $name]} { continue }
+        set path [file normalize [dict get $parameters $name]]
+        if {![file readable $path]} { error "model parameter $name: cannot read '$path'" }
+        if {[regexp {\s} $path]} { error "model parameter $name: the path '$path' holds a space" }
+        lappend arguments "+$name=$path"
     }
 
     foreach name [dict keys $options] {

@@ -13,7 +13,7 @@ XMnb1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58
 XMnb2 vbn vcn nref vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ holds the replica drain at the fold level
 XMpb2 vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
 XMnc2 vcn vcn ncas vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode replica at 5 uA
-XMnc1 ncas vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets the fold level high enough for the long sinks
+XMnc1 ncas vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, fold 0.08 to 0.1 V over the sinks' Vdsat, low enough for the output swing at ss_hot
 XMnb3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA
 XMpc2 vcp vcp pcas vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica at 5 uA
 XMpc1 pcas vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets the top drains near vdd-0.25 V

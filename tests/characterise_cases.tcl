@@ -31,6 +31,38 @@ check "merged sweeps, in order and without repeats" {
 } {{-2e-3 -1e-3 0.0 1e-3 1.99999999e-3} {-2 -1 0 1 2}}
 check_error "merged sweeps of unequal lengths" {characterise::merge_sweeps {0 1} {0} {2} {2}} "*differ in length"
 
+# Transfer tables: the output crosses zero at 1 mV of input, and turns back
+# on its last point either side, which the table leaves out. A table is
+# compared by the largest difference of any of its numbers from the expected.
+proc table_difference {table expected} {
+    lassign $table inputs outputs
+    lassign $expected want_inputs want_outputs
+    if {[llength $inputs] != [llength $want_inputs] || [llength $outputs] != [llength $want_outputs]} {
+        return "lengths [llength $inputs] and [llength $outputs]"
+    }
+    set largest 0.0
+    foreach a [concat $inputs $outputs] b [concat $want_inputs $want_outputs] {
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    return $largest
+}
+set table_inputs {-4e-3 -3e-3 -2e-3 -1e-3 0.0 1e-3 2e-3 3e-3 4e-3 5e-3 6e-3}
+set table_outputs {-0.9 -1.0 -0.8 -0.6 -0.3 0.0 0.3 0.6 0.8 1.0 0.95}
+set table_expected {{-4e-3 -3e-3 -2e-3 -1e-3 0.0 1e-3 2e-3 3e-3 4e-3} {-1.0 -0.8 -0.6 -0.3 0.0 0.3 0.6 0.8 1.0}}
+check "transfer table, centred and cut where the output turns back" {
+    table_difference [characterise::transfer_table $table_inputs $table_outputs] $table_expected
+} 0.0 1e-15
+check "transfer table read from a falling sweep" {
+    table_difference [characterise::transfer_table [lreverse $table_inputs] [lreverse $table_outputs]] $table_expected
+} 0.0 1e-15
+check "transfer table, zero crossing between points" {
+    table_difference [characterise::transfer_table {-2e-3 0.0 2e-3} {-0.5 0.1 0.7}] \
+        {{-1.6666666666666667e-3 0.33333333333333333e-3 2.3333333333333333e-3} {-0.5 0.1 0.7}}
+} 0.0 1e-15
+check_error "transfer table that never crosses zero" {characterise::transfer_table {0 1 2} {1 2 3}} "*never rises through zero"
+check_error "transfer table of unequal lengths" {characterise::transfer_table {0 1 2} {1 2}} "*differ in length"
+check_error "transfer table, short" {characterise::transfer_table {0 1} {-1 1}} "need at least three*"
+
 # Unity-gain frequency of a one-pole response, 60 dB at DC and a pole at
 # 10 kHz, so 10 GHz.
 set frequencies {}

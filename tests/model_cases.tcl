@@ -131,3 +131,40 @@ check_error "model, plusarg missing" {
 check_error "model, parameter missing" {
     records::run $model_vvp $model_dir [dict remove $model_ideal swing1_v] {rate 0 vin_dc 0.25 settle 0 count 20}
 } "model parameter 'swing1_v' is missing"
+
+# MEASURED TRANSFERS
+# A transfer file that holds the same line as gain and swing gives the same
+# record, here with x1 driven into its clip at 0.9 of full scale.
+set model_line [dict merge $model_ideal {gain1 2000 gain2 3000 swing1_v 0.5 swing2_v 0.6}]
+set line1 [file join $model_dir line1.txt]
+set line2 [file join $model_dir line2.txt]
+write_file $line1 "-2.5e-4 -0.5\n0 0\n2.5e-4 0.5\n"
+write_file $line2 "-2e-4 -0.6\n2e-4 0.6\n"
+check "model, a transfer file of the same line reads the same record" {
+    set options {rate 0 vin_dc 0.9 settle 0 count 300}
+    set plain [records::run $model_vvp $model_dir $model_line $options]
+    set tabled [records::run $model_vvp $model_dir [dict merge $model_line [list transfer1 $line1 transfer2 $line2]] $options]
+    set largest 0.0
+    foreach a [dict get $plain x1] b [dict get $tabled x1] { set largest [expr {max($largest, abs($a - $b))}] }
+    set clipped [expr {[measure::worst [dict get $plain x1] max] == 0.5}]
+    expr {[dict get $plain bits] eq [dict get $tabled bits] && $largest < 1e-12 && $clipped ? "same" : "differ by $largest, clipped $clipped"}
+} same
+check "model, a transfer file of gain 1e6 at +1/4 FS" {
+    set steep [file join $model_dir steep.txt]
+    write_file $steep "-1e-5 -10\n1e-5 10\n"
+    records::estimate [records::run $model_vvp $model_dir [dict merge $model_ideal [list transfer1 $steep transfer2 $steep]] \
+        {rate 0 vin_dc 0.25 settle 0 count 2000}] 0.25 1.0
+} 0.25 0.01
+check_error "model, a transfer file that turns back" {
+    set turning [file join $model_dir turning.txt]
+    write_file $turning "-1e-3 -1\n0 0\n1e-3 1\n2e-3 0.9\n"
+    records::run $model_vvp $model_dir [dict merge $model_ideal [list transfer1 $turning]] {rate 0 vin_dc 0.25 settle 0 count 20}
+} "*does not rise at line 4*"
+check_error "model, a transfer file with a word in it" {
+    set worded [file join $model_dir worded.txt]
+    write_file $worded "-1e-3 -1\nzero 0\n1e-3 1\n"
+    records::run $model_vvp $model_dir [dict merge $model_ideal [list transfer2 $worded]] {rate 0 vin_dc 0.25 settle 0 count 20}
+} "*line 2 is not a pair of numbers*"
+check_error "model, a transfer file that is not there" {
+    records::plusargs [dict merge $model_ideal [list transfer1 [file join $model_dir none.txt]]] {rate 0 vin_dc 0.25 settle 0 count 20}
+} "model parameter transfer1: cannot read*"

@@ -12,10 +12,18 @@ rtl/chopper_seq.sv itself. Per cycle:
   integrator (not chopped), and the DAC level +/-vref.
 - Integrator 1 keeps one state a side. Each side moves by its own Cs1/Ci1
   ratio, so the side-to-side capacitor mismatch enters, through the charge
-  balance at a summing node with an OTA of finite gain (the leak and the gain
-  error), and a fraction settle1 of each step is left untransferred.
+  balance at a summing node, and a fraction settle1 of each step is left
+  untransferred.
+- The summing node sits at the OTA's input error e(x), the input that its
+  open-loop transfer needs for the output x. Charge conservation gives
+  x' + (1 + load) e(x') = x + e(x) + charge, with load the input capacitors
+  over Ci. With a straight transfer e = x/A this is the usual leak and gain
+  error of a finite gain A. The model holds each OTA's measured transfer as
+  a table and solves the balance on its segments, so the leak grows as the
+  output nears the end of its swing, as it does in the circuit.
 - Integrator 2 does the same with a2 on x1 and b2 on the DAC.
-- Both clip at the OTA's differential swing.
+- Past the ends of the table an output stays at the end, and the charge
+  that would move it further is lost.
 - The comparator decides on x2 plus its offset at the next rising edge.
 
 The flicker noise is a bank of nine first-order sections 2.5 octaves apart
@@ -31,8 +39,9 @@ gives it: the extracted integrator 1 and the other blocks' schematics.
 |---|---|
 | a1p, a1n | the Cs1 and Ci1 units of each side of the drawn array, copied onto AC sources, one fixed-seed mismatch draw (seed 2741) |
 | a2, b2 | the same for Cs2, Cd2 and Ci2 of integrator 2 |
-| gain1, gain2 | peak slope of the open-loop DC transfer of ota1_core and ota2_core, with an ideal servo on the CMFB node in place of the switched-capacitor CMFB |
-| swing1_v, swing2_v | the differential output at which that slope falls to a tenth of its peak, the nearer rail |
+| transfer1, transfer2 | the open-loop DC transfer of ota1_core and ota2_core (vod against vid, -200 to 200 mV), with an ideal servo on the CMFB node in place of the switched-capacitor CMFB, shifted to cross zero at zero and cut where vod stops rising, written into the run folder as a table |
+| gain1, gain2 | peak slope of that transfer, printed, and the model's straight transfer when no table is given (the unit tests and the sequencer bench) |
+| swing1_v, swing2_v | the differential output at which that slope falls to a tenth of its peak, the nearer rail, printed, and where the straight transfer ends |
 | settle1 | exp(-2 pi f t) with f the loop crossover of OTA1 in its phi2 network (the noise deck) and t = 90 ns of phi2 |
 | settle2 | the same with OTA2's unity-gain frequency into its transfer load times the feedback factor of Ci2 |
 | noise_v | the noise estimate (OTA1's thermal noise to ten times the crossover plus kT/C of the drawn Cs1), times sqrt(OSR) for one sample |
@@ -60,20 +69,44 @@ the fit allows. The chopper rate moves the peak by about 1 dB, within the
 scatter of one sweep.
 
 ## ss_hot
-The model misses the 80 dB row at ss_hot. Its characterisation there reads
-OTA1's differential swing, where the gain of its open-loop transfer has
-fallen to a tenth of the 1521 it has at the origin, as 0.52 V (0.75 to
-0.97 V at the other corners), and ota2's as 0.70 V. The model clips x1 at
-that level, so above about -20 dBFS the loop overloads. The transfer itself
-goes on rising past it with a gain of about 10 (0.94 V at 10 mV of input,
-1.23 V at 50 mV), so a hard clip at the tenth-gain point is harsher than
-the circuit, whose integrator would only leak more near the top of its
-range. The circuit is still short of swing there, though: in the modulator
-bench at +1/4 FS the NMOS output cascodes already sit 13 mV below Vdsat at
-the settled read at ss_hot (doc/notes/cascode_margin.md).
+The first model held each OTA as a straight transfer of its peak gain,
+clipped at the differential output where the gain has fallen to a tenth.
+It missed the 80 dB row at ss_hot (attempt 1, 71.58 dB at -20 dBFS in the
+sweep above). Its characterisation there reads OTA1's swing as 0.52 V
+(0.75 to 0.97 V at the other corners), and the loop overloads on that clip
+above about -20 dBFS. The transfer itself goes on rising past it with an
+incremental gain of about 80 at 0.63 V and 20 at 0.94 V, so the clip was
+harsher than the circuit.
 
-Two changes are open, and neither is made yet. The model can take the
-measured transfer in place of a gain and a clip level, so that its leak
-follows the output level. OTA1 needs more swing at the hot, low-supply
-corner, for example a lower fold level from its cascode bias there, which
-is a change to the drawn OTA.
+The swing is short at ss_hot because the fold nodes sit highest there. An
+operating point of ota1_core with its outputs at vdd/2 (a scratch deck of
+the characterisation's transfer with the stored kit corners, run once)
+puts the NMOS cascode sources at 0.48 V at ss_hot, against 0.27 to 0.36 V at
+ss_cold and tt, because the triode bias tracks the Vdsat of the long sinks,
+which is 0.30 V there. With 0.13 V of cascode Vdsat, each output has about
+0.22 V below vcm before the cascode leaves saturation, and 0.35 V above.
+
+Attempt 2 takes the measured transfer into the model (see The model). Run
+on the stored block results of the sndr-rates runs on the tree of 34676c6
+(a scratch script that reads their transfer sweeps and printed parameters,
+then runs the same amplitude sweep at fs/2), the peak SNDR reads:
+
+| Corner | Straight transfer, clipped | Measured transfer |
+|---|---|---|
+| tt | 84.61 dB at -2 dBFS | 84.51 dB at -4 dBFS |
+| ss_cold | 85.94 dB at -3 dBFS | 85.33 dB at -4 dBFS |
+| ss_hot | 71.58 dB at -20 dBFS | 83.82 dB at -5 dBFS |
+| ff_hot | 84.67 dB at -3 dBFS | 85.02 dB at -2 dBFS |
+
+At ss_hot the measured transfer gives 80.9 dB at -10 dBFS, 83.0 dB at
+-6 dBFS and 79.8 dB at -2 dBFS. The sndr bench itself, which runs the
+blocks inside it (`signoff sim signoff/kerchop.toml sndr --corner ss_hot
+--samples 0`, with the model's offsets signed where the scratch script had
+their magnitudes), read 83.39 dB at -5 dBFS and a dynamic range of
+85.29 dB, on the OTA before the change below.
+
+OTA1 itself now has more swing at ss_hot, from a lower fold level (0.61 V
+in place of 0.52 V to a tenth of the gain), which also restores the
+cascodes' margin at the settled read (doc/notes/cascode_margin.md). The
+figures of both changes together come from the CI run. The cascode margin at the settled read at
+ss_hot stays a finding of its own (doc/notes/cascode_margin.md).
