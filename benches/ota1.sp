@@ -64,8 +64,13 @@ Ixc 0 ctlb dc 0 ac {cmi}
 * the clocked run. ctl gets the level that
 * the refresh capacitors give it in steady state, ibias + vocm - vcm. The
 * bootstrap capacitor of a closed bootswitch is held at v(in) + vdd.
-Rsp sp vcmi 1e9
-Rsn sn vcmi 1e9
+* The summing nodes follow vod, so the differential loop is closed at DC.
+* Held at a fixed vcmi, the OTA offset drove x1p and x1n into saturation
+* under mismatch and the gain was read there.
+Rsp sp spset 1e9
+Rsn sn snset 1e9
+Esp spset 0 vol='v(vcmi) + (v(x1p) - v(x1n))/2'
+Esn snset 0 vol='v(vcmi) - (v(x1p) - v(x1n))/2'
 Rct ctla ctlset 1e9
 Ect ctlset 0 vol='v(ibias) + (v(x1p) + v(x1n))/2 - v(vcm)'
 Rbop xcmfb.xsw_op.top bop 1e9

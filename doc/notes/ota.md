@@ -60,7 +60,7 @@ The slew rate of a folded cascode is I_tail/2 over the load, as long as each top
 - ota1 sees Cs1 = 2 pF, Ci1 = 8 pF, 0.3 pF summing-node parasitic and 1 pF load. In phi1 Cs2 = 0.5 pF is added on x1.
 - ota2 sees Cs2 = 0.5 pF, Cd2 = 0.25 pF, Ci2 = 1 pF, 0.5 pF load and 20 fF of comparator gates.
 
-The differential loop is opened with Tian's voltage and current injection between each summing node and the OTA input. The common-mode loop is opened the same way at ctl. Every node that only sees capacitors in a given state (summing nodes, ctl, floating bottom plates, closed bootstrap capacitors) is held through 1 Gohm from an ideal level, which is open above a few hundred Hz. ctl is held at v(ibias) + vocm - vcm, which is what the refresh capacitors give it, so the operating point has the outputs at vcm and the inputs at vcmi. The DC gain is vod/vid at the OTA pins at 10 Hz.
+The differential loop is opened with Tian's voltage and current injection between each summing node and the OTA input. The common-mode loop is opened the same way at ctl. Every node that only sees capacitors in a given state (summing nodes, ctl, floating bottom plates, closed bootstrap capacitors) is held through 1 Gohm from an ideal level, which is open above a few hundred Hz. ctl is held at v(ibias) + vocm - vcm, which is what the refresh capacitors give it. The summing nodes are held at vcmi + vod/2 and vcmi - vod/2, which closes the differential loop at DC, so the outputs sit at vcm and the input offset appears between the summing nodes. The DC gain is vod/vid at the OTA pins at 10 Hz.
 
 A second copy of the OTA runs clocked for 20 periods in its integrator with the sampling capacitors on vcm, so x1 keeps a 0.5 V differential set by `.ic`. Clocks come through 1 kohm with 0.2 ns edges, and in ota1 the chopper reverses 10 ns into every phi1. The last period gives cm_shift_mv and idd_ua. In ota1 the Cs1 bottom plates then step by 0.5 V a side at the start of phi2, and slew_vus is the slower of the two output slopes.
 
@@ -194,16 +194,60 @@ was rerouted (`signoff sim signoff/kerchop.toml noise --corner C`).
 - ota1 is 0.02 mW over its power budget, as a consequence of the slew requirement.
 
 ## Gain under mismatch
-Over 8 mismatch samples at tt the loop-gain benches read 31 to 68 dB of DC
-gain, against 68 dB without mismatch. To tell the OTA from the bench, we ran
-the open-loop DC transfer that the model's characterisation uses
-(model/characterise.tcl: each OTA core with an ideal servo on ctl in place of
-the switched-capacitor CMFB, inputs at vcmi) on eight fixed-seed mismatch
-draws at tt, seeds 11 to 18, once by hand. The peak incremental gain stays
-at 66.9 to 68.2 dB for ota1_core (input offsets -2.2 to 2.9 mV, swings 0.89
-to 0.98 V differential) and 59.1 to 67.1 dB for ota2_core (offsets -1.3 to
-7.3 mV, the 59.1 dB with the 7.3 mV offset). The OTAs keep their gain under
-mismatch, and the low readings come from the loop-gain bench's DC operating
-point with the offset, which we have not traced further. No row asks for
-gain under mismatch.
 
+The loop-gain benches used to hold both summing nodes at vcmi through 1 Gohm. Nothing then closed the differential loop at DC, so the input offset of the OTA was amplified by its full gain and drove the outputs apart until one side saturated. The 10 Hz gain was read at that operating point. The open-loop DC transfer of the cores (model/characterise.tcl, an ideal servo on ctl, seeds 11 to 18) keeps 66.9 to 68.2 dB in ota1_core and 59.1 to 67.1 dB in ota2_core, so the loss was in the bench and not in the OTAs.
+
+The held levels now follow the output, vcmi + vod/2 on sp and vcmi - vod/2 on sn, still through 1 Gohm. At DC this is unity feedback around the OTA, so vod settles at the input offset and the outputs stay at vcm. The loop through the holds crosses unity near 1/(2 pi R Ci), which is 20 Hz in ota1 (Ci1 = 8 pF) and 160 Hz in ota2 (Ci2 = 1 pF). The gain is read at the OTA pins and the phase margins at tens of MHz, so neither figure depends on the holds.
+
+Both benches were run with the old and the new holds:
+
+    signoff sim signoff/kerchop.toml ota1 --corner tt --samples 8
+    signoff sim signoff/kerchop.toml ota2 --corner tt --samples 8
+
+The samples use seeds 1 to 8. The operating point of every sample was read in phi1 with `op` on the deck that the run left behind. With the old holds the two summing nodes sat within 10 nV of each other and the outputs were 0.52 to 1.28 V apart. The sample with the smallest vod read the highest gain in each OTA.
+
+| seed | ota1 vod, old (V) | ota1 gain_db, old | ota1 vod, new (mV) | ota1 gain_db, new |
+| --- | --- | --- | --- | --- |
+| 1 | 0.78 | 62.4 | 0.41 | 66.7 |
+| 2 | -0.52 | 64.8 | -0.27 | 66.2 |
+| 3 | -1.10 | 38.5 | -1.52 | 66.3 |
+| 4 | -1.04 | 43.9 | -1.05 | 65.9 |
+| 5 | 1.02 | 45.1 | 0.97 | 66.0 |
+| 6 | -0.98 | 49.9 | -0.72 | 67.0 |
+| 7 | 1.15 | 32.6 | 2.87 | 65.9 |
+| 8 | -1.13 | 36.4 | -1.85 | 66.0 |
+
+| seed | ota2 vod, old (V) | ota2 gain_db, old | ota2 vod, new (mV) | ota2 gain_db, new |
+| --- | --- | --- | --- | --- |
+| 1 | -1.21 | 38.0 | -1.73 | 67.1 |
+| 2 | 0.72 | 63.7 | 0.38 | 66.4 |
+| 3 | -1.07 | 46.0 | -0.93 | 66.3 |
+| 4 | 1.14 | 39.3 | 1.49 | 66.1 |
+| 5 | -1.10 | 43.4 | -1.09 | 66.6 |
+| 6 | 1.21 | 36.4 | 2.02 | 66.9 |
+| 7 | 1.02 | 52.0 | 0.70 | 66.7 |
+| 8 | -1.28 | 31.7 | -3.79 | 66.6 |
+
+Over the 8 samples gain_db now reads 65.9 to 67.0 dB in ota1 (65.9 to 67.0 dB crossed) and 66.1 to 67.1 dB in ota2, against 32.6 to 64.8 dB and 31.7 to 63.7 dB with the old holds. The saturated samples also read high CMFB phase margins (up to 105.5 degrees in ota1 and 96.9 degrees in ota2). cm_pm_deg now stays at 89.3 to 89.7 degrees in ota1 and 86.7 to 87.5 degrees in ota2. The output common mode under mismatch is still up to 22 mV off vcm in ota2, which is the common-mode offset that the CMFB leaves and not a saturation.
+
+Without mismatch the new holds leave every printed figure within 0.004 dB and 0.001 degree, and the clocked figures (idd_ua, cm_shift_mv, vod_v, slew_vus) are unchanged.
+
+| figure at tt | ota1, old | ota1, new | ota2, old | ota2, new |
+| --- | --- | --- | --- | --- |
+| gain_db_phi1 | 66.543 | 66.546 | 66.747 | 66.747 |
+| gain_db_phi2 | 66.567 | 66.571 | 66.761 | 66.762 |
+| gain_db_crossed | 66.567 | 66.571 | | |
+| pm_deg_phi1 | 75.023 | 75.023 | 83.640 | 83.639 |
+| pm_deg_phi2 | 87.481 | 87.481 | 92.269 | 92.269 |
+| cm_pm_deg_phi1 | 89.544 | 89.544 | 87.101 | 87.101 |
+| cm_pm_deg_phi2 | 89.591 | 89.591 | 87.681 | 87.681 |
+| fc_mhz_phi1 | 53.88 | 53.88 | 75.63 | 75.63 |
+| fc_mhz_phi2 | 34.75 | 34.75 | 28.05 | 28.05 |
+
+The ota1 runs above have XMnc1 at W/L = 0.5/2. With XMnc1 at 0.5/2.5 the old bench read 67.9 dB without mismatch and 38.9 to 65.4 dB over seeds 1 to 5, and the operating points were saturated in the same way. No row asks for gain under mismatch.
+
+Under mismatch the clocked copy of ota2 reads vod_v from 0.43 to 0.58 V,
+against 0.5 V set by `.ic`. ota2 has no chopper, so with its sampling
+capacitors on vcm it should integrate its own offset over the 20 periods,
+about (Cs2 + Cd2)/Ci2 times the offset a period. That reading has not been
+checked against each sample's offset, and no row reads vod_v.
