@@ -124,17 +124,21 @@ proc characterise::capacitors {directory header netlist int1_text} {
 }
 
 # OTA TRANSFER
+# A swept transfer in rising order of its input, and no shorter than least.
+proc characterise::rising_transfer {inputs outputs least} {
+    if {[llength $inputs] != [llength $outputs]} { error "input and output lists differ in length" }
+    if {[llength $inputs] < $least} { error "need at least $least points of the transfer" }
+    set order [lsort -real -indices $inputs]
+    return [list [lmap i $order {lindex $inputs $i}] [lmap i $order {lindex $outputs $i}]]
+}
+
 # Open-loop differential transfer of an OTA core, with an ideal servo on its
 # CMFB control node in place of the switched-capacitor CMFB, which has no DC
 # path. Returns the peak incremental gain and the output swing, the smaller
 # of the two differential outputs at which the gain has fallen to a tenth of
 # its peak.
 proc characterise::gain_and_swing {inputs outputs} {
-    if {[llength $inputs] != [llength $outputs]} { error "input and output lists differ in length" }
-    if {[llength $inputs] < 5} { error "need at least five points of the transfer" }
-    set order [lsort -real -indices $inputs]
-    set inputs [lmap i $order {lindex $inputs $i}]
-    set outputs [lmap i $order {lindex $outputs $i}]
+    lassign [rising_transfer $inputs $outputs 5] inputs outputs
     set slopes {}
     set levels {}
     foreach x0 [lrange $inputs 0 end-1] x1 [lrange $inputs 1 end] y0 [lrange $outputs 0 end-1] y1 [lrange $outputs 1 end] {
@@ -178,11 +182,7 @@ proc characterise::merge_sweeps {inputs1 outputs1 inputs2 outputs2} {
 # gives, and cut where the output stops rising on either side, which is the
 # end of the OTA's swing. Returns the inputs and outputs, rising.
 proc characterise::transfer_table {inputs outputs} {
-    if {[llength $inputs] != [llength $outputs]} { error "input and output lists differ in length" }
-    if {[llength $inputs] < 3} { error "need at least three points of the transfer" }
-    set order [lsort -real -indices $inputs]
-    set inputs [lmap i $order {lindex $inputs $i}]
-    set outputs [lmap i $order {lindex $outputs $i}]
+    lassign [rising_transfer $inputs $outputs 3] inputs outputs
     set zero ""
     for {set k 1} {$k < [llength $inputs]} {incr k} {
         set y0 [lindex $outputs $k-1]

@@ -24,7 +24,7 @@ lassign [tanh_transfer 1600.0 1.2 -1e-3] shifted_inputs shifted_outputs
 check "OTA swing, the nearer rail counts" {lindex [characterise::gain_and_swing $shifted_inputs $shifted_outputs] 1} [expr {1.2 * sqrt(0.9)}] 0.01
 check_error "OTA transfer that never saturates" {characterise::gain_and_swing {0 1 2 3 4 5} {0 1 2 3 4 5}} "*never falls*"
 check_error "OTA transfer, repeated input" {characterise::gain_and_swing {0 1 1 2 3 4} {0 1 2 3 4 5}} "repeated input*"
-check_error "OTA transfer, short" {characterise::gain_and_swing {0 1} {0 1}} "need at least five*"
+check_error "OTA transfer, short" {characterise::gain_and_swing {0 1} {0 1}} "need at least 5 points*"
 
 check "merged sweeps, in order and without repeats" {
     characterise::merge_sweeps {-2e-3 0.0 2e-3} {-2 0 2} {-1e-3 1.99999999e-3 0.0 1e-3} {-1 2 0 1}
@@ -61,7 +61,7 @@ check "transfer table, zero crossing between points" {
 } 0.0 1e-15
 check_error "transfer table that never crosses zero" {characterise::transfer_table {0 1 2} {1 2 3}} "*never rises through zero"
 check_error "transfer table of unequal lengths" {characterise::transfer_table {0 1 2} {1 2}} "*differ in length"
-check_error "transfer table, short" {characterise::transfer_table {0 1} {-1 1}} "need at least three*"
+check_error "transfer table, short" {characterise::transfer_table {0 1} {-1 1}} "need at least 3 points*"
 
 # Unity-gain frequency of a one-pole response, 60 dB at DC and a pole at
 # 10 kHz, so 10 GHz.
