@@ -77,15 +77,19 @@ pending list.
      - Now: int1_margin_v of the modulator bench at every corner, and the
        least drain-source voltage of OTA1's output cascodes from node
        voltages (casn_vds_min_v, casp_vsd_min_v). In the CI run of 941fc6d
-       the NMOS cascodes reach -0.05 V at ss_hot for a few ns at the phi2
-       kick, and sit at 0.115 V at the settled read against a Vdsat of
-       0.128 V there (doc/notes/cascode_margin.md), so they are at the edge
-       of saturation at ss_hot while the estimate still meets its row.
-       ``make sine-headroom`` runs the -6 dBFS sine over 1100 cycles at
-       ss_cold; its run on 941fc6d kept x1 0.428 V and x2 0.557 V inside the
-       rails, with x1 up to 0.626 V differential and the cascodes in
-       saturation at the reads. Later (signoff/pending): the margin at
-       ss_hot.
+       the NMOS cascodes sat at 0.115 V at the settled read at ss_hot,
+       against a Vdsat of 0.128 V. XMnc1 of the cascode bias is now 0.5/2
+       in place of 0.5/2.5, which lowers the fold nodes by 32 to 70 mV. In
+       the CI run of b72b892 the NMOS cascodes keep at least 0.166 V at the
+       settled reads at ss_hot (Vdsat 0.127 V) and 0.33 V or more at the
+       other corners, and the PMOS cascodes at least 0.205 V (Vdsat
+       0.156 V) (doc/notes/cascode_margin.md). Both still leave saturation
+       for a few ns at the phi2 kick and the chopper reversal while the OTA
+       slews, down to -0.038 V at ss_hot, and are back in it before the
+       read. ``make sine-headroom`` runs the -6 dBFS sine over 1100 cycles
+       at ss_cold; its run on 941fc6d kept x1 0.428 V and x2 0.557 V inside
+       the rails, with x1 up to 0.626 V differential and the cascodes in
+       saturation at the reads.
    * - R6
      - Noise taken as spot density over 20 kHz, three times too low in rms.
      - medium
@@ -201,7 +205,7 @@ pending list.
        every corner; the switch stress fixture of ``make ron-sweep`` at tt,
        ss_cold and ff_hot. R1 and R5 are now run by the modulator bench
        (see their rows). Later (signoff/pending): what stays of the
-       bootswitch stress, and the cascode margin at ss_hot.
+       bootswitch stress.
    * - L1
      - The first drawn capacitor array put 790 fF on each summing node, with
        167 fF between them and unequal cross-couplings to the other side.
@@ -211,12 +215,13 @@ pending list.
      - Now: the noise row on the extracted integrator 1; the modulator bench
        on the extracted netlist at every corner.
    * - M1
-     - The model's characterisation at ss_hot reads OTA1's swing, where its
+     - The model's characterisation at ss_hot read OTA1's swing, where its
        open-loop gain has fallen to a tenth, as 0.52 V differential, and the
-       model clips x1 there, so its peak SNDR is 71.6 dB at -20 dBFS.
+       model clipped x1 there, so its peak SNDR was 71.6 dB at -20 dBFS.
      - high
-     - Not mended yet: the model can follow the measured transfer in place
-       of a hard clip, and OTA1 needs more swing at ss_hot (see R5).
-     - Now: row model_sndr at every corner (``make sndr-rates`` for every
-       chopper rate, doc/notes/model.md). Later (signoff/pending): the row at
-       ss_hot.
+     - The model holds each OTA's measured open-loop transfer as a table
+       and solves the charge balance on it, so the leak grows near the end
+       of the swing as in the circuit. OTA1's fold level is lower (R5),
+       which raises its swing at ss_hot to 0.60 V.
+     - Now: row model_sndr at every corner, 85.0 to 86.1 dB in the CI run
+       of b72b892 (doc/notes/model.md), and fault_model_sndr.

@@ -105,7 +105,7 @@ blocks inside it (`signoff sim signoff/kerchop.toml sndr --corner ss_hot
 their magnitudes), read 83.39 dB at -5 dBFS and a dynamic range of
 85.29 dB, on the OTA before the change below.
 
-OTA1 itself now has more swing at ss_hot, from a lower fold level (0.61 V
+OTA1 itself now has more swing at ss_hot, from a lower fold level (0.60 V
 in place of 0.52 V to a tenth of the gain), which also restores the
 cascodes' margin at the settled read (doc/notes/cascode_margin.md). The
 figures of both changes together come from the CI run. The cascode margin at the settled read at

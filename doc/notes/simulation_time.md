@@ -128,3 +128,13 @@ check does not fit. The costs are the extracted integrator 1 (1.6 times the
 schematic's cost an iteration) in the modulator and in the 20 offset
 samples. Merging the fingers of each drawn device in the simulated netlist,
 or a shorter offset run, are the candidates; neither is done.
+
+## Comparator bench
+
+The comparator bench takes about two minutes a corner alone on the
+machine, and its `minutes` was 6. It ran out of that time twice with the
+machine loaded: in the release run of 34676c6 (load averages near 25) and in
+the CI run of b72b892, where two modulator runs of another experiment shared
+the eight cores with CI's own jobs (load average near 15). Every comparator
+row then reads as not measured. The bench's `minutes` is now 15, so that a
+loaded CI machine does not turn a slow run into a failed check.
