@@ -109,3 +109,39 @@ To read the comparator truthfully in the loop, the modulator bench needs short s
 | PWL source with a corner every 50 ps, 1.5 to 9.5 ns after each clk rise | 2723 | 3.1 |
 
 Without either change, a review of modulator.dat must not treat a disagreement between y and the sign of x2 as a comparator error.
+
+## Third attempt
+
+We looked for a setting cheaper than the two above. Each change was made on benches/modulator.sp alone, in a scratch copy of the project, and run over the bench's full 200 counted cycles with
+
+    signoff sim signoff/kerchop.toml modulator --corner CORNER --samples 0 --out RUN
+
+The copies also saved la, lb, pa_p, pa_n and the comparator's internal clk. Saving more signals does not change the time step. The iterations per clock period are the printed tran_iterations over the 234.8 clock periods of the transient. A disagreement is a counted cycle in which y, read 1 ns before p2d rises, differs from the sign of x2 at the p1 rise, with x2 of 0.1 mV or more (the comparator's bound above). The step column is the median over the 200 decisions of the longest step taken while la - lb grows from 20 mV to 0.9 V.
+
+| Corner | Change in .options | Iterations per clock period | Relative cost | Disagreements | Step in regeneration | cb_error_pct |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | none | 1006 | 1.0 | 0 | 93 ps | 0.0025 |
+| tt | `method=gear` | 1380 | 1.37 | 0 | 55 ps | 0.0028 |
+| tt | `chgtol=1e-15` | 1378 | 1.37 | 0 | 45 ps | 0.0027 |
+| ss_cold | none | 1006 | 1.0 | 1 | 131 ps | 0.0089 |
+| ss_cold | `chgtol=1e-15` | 1540 | 1.53 | 0 | 57 ps | 0.0091 |
+
+At tt the unchanged bench already follows x2 in every cycle, and only four counted cycles have x2 below 5 mV, so the tt runs differ only in their steps. The unchanged bench took a step longer than 90 ps (twice the regeneration time constant) in 120 of the 200 decisions, and gear and `chgtol=1e-15` did so in one each. The two cost the same, and `chgtol=1e-15` gave the shorter steps, so only it was run at ss_cold.
+
+At ss_cold the unchanged bench decided cycle 16 against x2 (x2 = -2.62 mV, pa_p - pa_n = -13.2 mV, y = 1, a 140 ps step). With `chgtol=1e-15` every decision followed x2, including +1.82 mV (cycle 61) and -0.076 mV (cycle 189). Two decisions still took a step longer than 90 ps, and the longest was 125 ps. Cycle 0 reads an x2 below 0.02 mV in both runs, and the two runs part from that cycle on, so their cycles do not match one for one.
+
+The other printed figures moved little. At tt, vest_v moved by 3 uV or less, and int1_margin_v, int2_margin_v, power_mw, dac_hold_ns, x1_cm_mv, x2_cm_mv and x1_chop_kick_mv by 1.3 % or less, with either change. model_agree_pct read 0.0150, 0.0153 and 0.0152 % (none, gear, `chgtol=1e-15`). The small readings depend on the step. x1_chop_overshoot_mv read 0.518, 1.303 and 0.332 mV, x1_start_mv read 0.017, 0.036 and 0.034 mV, and casn_vds_min_v moved by up to 9 %. At ss_cold, `chgtol=1e-15` moved int1_margin_v, int2_margin_v, power_mw, dac_hold_ns and x2_cm_mv by 1.2 % or less, and model_agree_pct from 0.0047 to 0.0045 %. There casn_vds_min_v fell from 0.1105 to 0.0924 V and casp_vsd_min_v from 0.146 to 0.1239 V, x1_start_mv rose from 1.121 to 1.878 mV, and sum_cm_drift_mv fell from 0.152 to 0.066 mV. No row of the specification reads these four.
+
+Gear together with `chgtol=1e-15`, trtol and maxord were not run. Gear alone already costs as much as `chgtol=1e-15` at tt with longer steps, and it moved x1_chop_overshoot_mv the most of all the changes.
+
+We recommend `chgtol=1e-15` in the .options line of the modulator bench (`.options method=trap reltol=1e-3 chgtol=1e-15 klu`) wherever modulator.dat must be read for comparator decisions. It costs 1.37 times the iterations at tt and 1.53 times at ss_cold, against 2.1 for `chgtol=1e-16`. It does not bound every step, and few counted cycles come close to the threshold, so a disagreement in a run with this setting must still be checked against the step across that decision before it is called a comparator error.
+
+The bench in the project still runs without it. The change moves the
+modulator bench, the longest of the check, by 1.4 to 1.5 times, and it has
+not had a whole CI run.
+
+One reading of those runs is not explained. In most decisions of every run,
+la - lb first moves 10 mV or more the wrong way before it regenerates the
+right way, with the short steps as well, so it may be the circuit and not
+the integration. It has not been traced, and no decision was lost to it in
+the runs above.
