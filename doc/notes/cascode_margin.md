@@ -108,3 +108,15 @@ Against a Vdsat of 0.127 V the NMOS cascodes now keep 39 mV at the settled
 read at ss_hot. They still leave saturation for a few ns at the phi2 kick
 and at the chopper reversal, at every corner, and are back in it before the
 read.
+
+In the CI run of b72b892, read from each corner's modulator.dat with the
+same script:
+
+| Corner | NMOS, least (V) | NMOS, at reads (V) | PMOS, least (V) | PMOS, at reads (V) | NMOS time below 0.15 V |
+|---|---|---|---|---|---|
+| tt | 0.087 | 0.358 | 0.089 | 0.362 | 0.01 % |
+| ss_cold | 0.111 | 0.336 | 0.146 | 0.352 | 0.03 % |
+| ss_hot | -0.038 | 0.166 | -0.006 | 0.205 | 5.7 % |
+| ff_hot | 0.000 | 0.330 | 0.026 | 0.346 | 0.4 % |
+
+Every corner keeps its cascodes in saturation at the settled reads.

@@ -107,6 +107,16 @@ their magnitudes), read 83.39 dB at -5 dBFS and a dynamic range of
 
 OTA1 itself now has more swing at ss_hot, from a lower fold level (0.60 V
 in place of 0.52 V to a tenth of the gain), which also restores the
-cascodes' margin at the settled read (doc/notes/cascode_margin.md). The
-figures of both changes together come from the CI run. The cascode margin at the settled read at
-ss_hot stays a finding of its own (doc/notes/cascode_margin.md).
+cascodes' margin at the settled read (doc/notes/cascode_margin.md). With
+both changes, the sndr bench of the CI run of b72b892 read, at fs/2:
+
+| Corner | Peak SNDR | At | Dynamic range | In-band noise | OTA1 gain at the origin | OTA1 swing to a tenth of the gain |
+|---|---|---|---|---|---|---|
+| tt | 85.60 dB | -5 dBFS | 86.35 dB | 19.57 uVrms | 2117 | 1.001 V |
+| ss_cold | 85.00 dB | -5 dBFS | 86.43 dB | 19.25 uVrms | 2262 | 1.021 V |
+| ss_hot | 85.43 dB | -2 dBFS | 88.43 dB | 21.59 uVrms | 1544 | 0.604 V |
+| ff_hot | 86.10 dB | -4 dBFS | 86.67 dB | 21.15 uVrms | 1413 | 0.868 V |
+
+model_agree_pct read 0.0047 to 0.0150 %FS over the corners in the same run.
+The chopper-rate table above is from the earlier model and OTA, and
+`make sndr-rates` has not been run again since.
