@@ -30,89 +30,83 @@ it simulates its extracted netlist.
 
 ## Results
 
-The datasheet is [doc/datasheet.md](doc/datasheet.md). The figures below
-come from one whole run, `signoff run signoff/kerchop.toml --release` on the
-tree of 34676c6, whose circuits, benches, model and scripts are those of the
-last commit that changes any of them (14317e1 changes only the pending list,
-notes and plots after it), at the four corners of the specification (tt
-1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C).
-That run shared the machine with CI runs at load averages near 25, and the
-comparator bench did not finish within its 6 minutes there, so the four
-comparator rows are those of the CI run of 941fc6d, whose comparator and
-bench are the same. Integrator 1 is drawn: its own configuration
-(signoff/integrator1.toml) passed DRC (KLayout and Magic), LVS, its noise
-row and its layout fault in every CI run of this session, and every bench
-that contains it simulated its extracted netlist. "Extracted integrator 1"
-in the last column means that integrator 1 was extracted and the other
-blocks of the bench were schematics; "model" means the real-number model,
-whose parameters come from block runs at the same corner on those netlists.
+The datasheet is [doc/datasheet.md](doc/datasheet.md). Every figure below
+comes from one run, `bash .ci/run` on a clean clone of 06bf641, which ran
+`signoff run` whole on signoff/integrator1.toml and signoff/kerchop.toml at
+the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C,
+ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C). Integrator 1 is drawn: its own
+configuration passed DRC (KLayout and Magic), LVS, its noise row and its
+layout fault, and every bench that contains it simulated its extracted
+netlist. "Extracted integrator 1" in the last column means that integrator 1
+was extracted and the other blocks of the bench were schematics; "model"
+means the real-number model, whose parameters come from block runs at the
+same corner on those netlists.
 
-The design is not signed off. Every transistor row, the model's agreement
-with the transistors and the five sequencer rows are met. The model's peak
-SNDR is met at tt, ss_cold and ff_hot and missed at ss_hot (71.58 dB),
-where OTA1's output swing is short; it stands in signoff/pending with its
-cause (doc/notes/model.md), and with it the planted fault that this row must
-catch. The release run said SIGNOFF FAIL for those reasons and the
-comparator time-outs.
+Both configurations ended with SIGNOFF PASS in that run. Every row of the
+specification is met at every corner, the stretch row model_dr too (86.35 to
+88.43 dB), and all four planted faults were caught. The run also printed
+three open items of the project's own from signoff/pending, so no release is
+cut yet: the junction voltages of the bootstrapped switches, for which the
+kit on this machine gives no rating, the modulator bench's time step across
+the comparator's decision, and the length of the check on two cores.
 
 | Row | Limit | Worst | At | Status | From |
 |---|---|---|---|---|---|
-| Transistors, typical: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.0052 %FS | tt | met | extracted integrator 1 |
-| Transistors, every corner: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.0119 %FS | ss_hot | met | extracted integrator 1 |
-| Transistors, same run: least distance of an integrator 1 output from either rail | at least 0.2 V | 0.463 V | ss_cold | met | extracted integrator 1 |
-| Transistors, same run: least distance of an integrator 2 output from either rail | at least 0.2 V | 0.6035 V | ss_cold | met | extracted integrator 1 |
-| Transistors, typical: supply power over the same run | at most 1.7 mW | 1.0651 mW | tt | met | extracted integrator 1 |
-| Transistors: OTA 1 DC gain | at least 55 dB | 63.646 dB | ff_hot | met | schematic |
+| Transistors, typical: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.0025 %FS | tt | met | extracted integrator 1 |
+| Transistors, every corner: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.0103 %FS | ss_hot | met | extracted integrator 1 |
+| Transistors, same run: least distance of an integrator 1 output from either rail | at least 0.2 V | 0.4607 V | ss_cold | met | extracted integrator 1 |
+| Transistors, same run: least distance of an integrator 2 output from either rail | at least 0.2 V | 0.5976 V | ss_cold | met | extracted integrator 1 |
+| Transistors, typical: supply power over the same run | at most 1.7 mW | 1.0656 mW | tt | met | extracted integrator 1 |
+| Transistors: OTA 1 DC gain | at least 55 dB | 63.132 dB | ff_hot | met | schematic |
 | Transistors: OTA 2 DC gain | at least 55 dB | 64.431 dB | ff_hot | met | schematic |
-| Transistors: OTA 1 differential loop phase margin, next stage as load | at least 60 deg | 78.515 deg | ss_cold | met | schematic |
-| Transistors: OTA 2 differential loop phase margin, next stage as load | at least 60 deg | 83.23 deg | ff_hot | met | schematic |
-| Transistors: OTA 1 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 89.285 deg | ff_hot | met | schematic |
+| Transistors: OTA 1 differential loop phase margin, next stage as load | at least 60 deg | 74.051 deg | ss_cold | met | schematic |
+| Transistors: OTA 2 differential loop phase margin, next stage as load | at least 60 deg | 83.229 deg | ff_hot | met | schematic |
+| Transistors: OTA 1 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 89.344 deg | ff_hot | met | schematic |
 | Transistors: OTA 2 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 87.101 deg | tt | met | schematic |
 | Transistors: bias current after a supply ramp from 0 V over its intended operating point | at least 0.9, at most 1.1 | 0.99998 | tt | met | schematic |
-| Transistors, chopping at fs/2, 20 mismatch runs, no trim: input-referred offset of the chopped integrator 1 over 32 cycles, worst run | at most 500 uV | 162.62 uV | ss_cold sample 16 | met | extracted integrator 1 |
-| Transistors, estimate: OTA 1 input-referred thermal noise from .noise plus kT/C of the drawn sampling capacitors, 20 kHz | at most 15 uVrms | 13.331 uVrms | ff_hot | met | extracted integrator 1 |
-| Model, 65536-point Kaiser-window FFT, chopping at fs/2: peak SNDR in 20 kHz | at least 80 dB | 71.58 dB | ss_hot | missed | model |
-| Model: dynamic range in 20 kHz | at least 86 dB |  |  | not measured (stretch) | model |
-| Model against transistors, every corner: difference of the +1/4 FS charge-balance estimates | at most 0.2 %FS | 0.0075 %FS | ff_hot | met | model and extracted integrator 1 |
+| Transistors, chopping at fs/2, 20 mismatch runs, no trim: input-referred offset of the chopped integrator 1 over 32 cycles, worst run | at most 500 uV | 121.56 uV | ss_cold sample 3 | met | extracted integrator 1 |
+| Transistors, estimate: OTA 1 input-referred thermal noise from .noise plus kT/C of the drawn sampling capacitors, 20 kHz | at most 15 uVrms | 13.383 uVrms | ff_hot | met | extracted integrator 1 |
+| Model, 65536-point Kaiser-window FFT, chopping at fs/2: peak SNDR in 20 kHz | at least 80 dB | 85 dB | ss_cold | met | model |
+| Model: dynamic range in 20 kHz | at least 86 dB | 86.35 dB | tt | met (stretch) | model |
+| Model against transistors, every corner: difference of the +1/4 FS charge-balance estimates | at most 0.2 %FS | 0.015 %FS | tt | met | model and extracted integrator 1 |
 | Logic: failed checks of the self-checking sequencer bench against its reference model | at most 0 | 0 | tt | met | RTL and gates |
 | Logic: outputs that are unknown after reset, in Icarus | at most 0 | 0 | tt | met | RTL and gates |
 | Logic, routed: worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 95.671 ns | tt | met | routed sequencer |
 | Logic, routed: worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1191 ns | tt | met | routed sequencer |
 | Logic, routed: violations left by the router, antenna check and DRC | at most 0 | 0 | tt | met | routed sequencer |
 | Transistors: phi1 rises only after phi2d has fallen, and phi2 only after phi1d | at least 0 ns | 1.207 ns | ff_hot | met | schematic |
-| Transistors, whole modulator: y changes only after phi2d has fallen | at least 0 ns | 1.735 ns | ff_hot | met | extracted integrator 1 |
-| Transistors: OTA 1 output common-mode shift with the outputs 0.25 V a side off vcm | at most 30 mV | 9.6818 mV | ff_hot | met | schematic |
+| Transistors, whole modulator: y changes only after phi2d has fallen | at least 0 ns | 1.733 ns | ff_hot | met | extracted integrator 1 |
+| Transistors: OTA 1 output common-mode shift with the outputs 0.25 V a side off vcm | at most 30 mV | 10.802 mV | ff_hot | met | schematic |
 | Transistors: OTA 2 output common-mode shift with the outputs 0.25 V a side off vcm | at most 30 mV | 26.99 mV | ff_hot | met | schematic |
-| Transistors, whole modulator: largest distance of the x1 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 32.51 mV | ff_hot | met | extracted integrator 1 |
-| Transistors, whole modulator: largest distance of the x2 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 31.66 mV | ff_hot | met | extracted integrator 1 |
-| Transistors, whole modulator: x1 left by the reset at the first counted cycle | at most 5 mV | 1.636 mV | ss_hot | met | extracted integrator 1 |
-| Transistors: wrong comparator decisions for inputs down to 1 mV | at most 0 | 0 | tt | met (CI run of 941fc6d) | schematic |
-| Transistors: wrong decisions down to 0.1 mV of the comparator under the loop's strobe, bias, supply and input conditions | at most 0 | 0 | tt | met (CI run of 941fc6d) | schematic |
-| Transistors: strobe to settled y | at most 20 ns | 2.2 ns | ss_hot | met (CI run of 941fc6d) | schematic |
+| Transistors, whole modulator: largest distance of the x1 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 32.37 mV | ff_hot | met | extracted integrator 1 |
+| Transistors, whole modulator: largest distance of the x2 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 31.69 mV | ff_hot | met | extracted integrator 1 |
+| Transistors, whole modulator: x1 left by the reset at the first counted cycle | at most 5 mV | 2.688 mV | ss_hot | met | extracted integrator 1 |
+| Transistors: wrong comparator decisions for inputs down to 1 mV | at most 0 | 0 | tt | met | schematic |
+| Transistors: wrong decisions down to 0.1 mV of the comparator under the loop's strobe, bias, supply and input conditions | at most 0 | 0 | tt | met | schematic |
+| Transistors: strobe to settled y | at most 20 ns | 2.2 ns | ss_hot | met | schematic |
 | Transistors, mismatch: phi1 rises only after phi2d has fallen, and phi2 only after phi1d | at least 0 ns | 1.1023 ns | ff_hot sample 4 | met | schematic |
 | Transistors, mismatch: bias current after the three start-ups over its intended operating point | at least 0.9, at most 1.1 | 1 | ss_cold sample 2 | met | schematic |
-| Transistors, mismatch: input-referred offset of the comparator under the loop's conditions | at most 20 mV | 10.281 mV | ss_cold sample 4 | met (CI run of 941fc6d) | schematic |
-| Transistors, mismatch: OTA 1 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 11.098 mV | tt sample 1 | met | schematic |
+| Transistors, mismatch: input-referred offset of the comparator under the loop's conditions | at most 20 mV | 10.281 mV | ss_cold sample 4 | met | schematic |
+| Transistors, mismatch: OTA 1 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 11.579 mV | tt sample 1 | met | schematic |
 | Transistors, mismatch: OTA 2 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 26.685 mV | tt sample 1 | met | schematic |
 
 The rows after the specification's (from "phi1 rises only after phi2d") are
 the project's own, for faults found in review and for block functions; the
 mismatch rows run fixed-seed samples (8 for the clock generator and the bias,
-6 for the comparator, 5 for each OTA). Of the four planted faults, fault_ota1
-(a transposed sink width, by the ota1 common-mode row), fault_layout_array
-(the n-side Cs1 bottom plates drawn on bp_p, by LVS) and fault_rate_decode (a
-wrong fs/8 count, by the sequencer bench) were caught. fault_model_sndr
-(integrator 2's Cs2 given four units) drops the model's SNDR to 51.99 dB at
-tt in a patched copy, but signoff cannot judge it while its row fails at
-ss_hot without the fault.
+6 for the comparator, 5 for each OTA). The four planted faults were caught:
+fault_ota1 (a transposed sink width, by the ota1 common-mode row),
+fault_layout_array (the n-side Cs1 bottom plates drawn on bp_p, by LVS),
+fault_model_sndr (integrator 2's Cs2 given four units, by the model's SNDR)
+and fault_rate_decode (a wrong fs/8 count, by the sequencer bench).
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis: OTA 1's thermal noise from .noise in its phi2 network, taken across
 Ci1 and integrated to ten times the loop crossover, divided by OSR, plus
 4kT/(OSR Cs1) with Cs1 the drawn sampling capacitors at the corner.
 
-CI timings are in doc/notes/simulation_time.md. With 2 jobs the check does
-not fit CI's 120 minutes; that stands in signoff/pending.
+The CI run took 70 min 18 s of wall time with 8 jobs (doc/notes/simulation_time.md).
+With 2 jobs the check does not fit CI's 120 minutes; that stands in
+signoff/pending.
 
 ## Use
 

@@ -70,42 +70,39 @@ and the input through 1 kohm a side.
 
 ## Results
 
-Every figure comes from one run, `signoff run signoff/kerchop.toml
---release` on the tree of 34676c6 (circuits, benches, model and scripts as in
-the last commit), at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 125 C) and ff_hot (1.98 V, 125 C), except the comparator delay,
-which is from the CI run of 941fc6d (the same comparator and bench). Min and
-max are over those corners (over the 20 mismatch samples for the offset),
-and typ is tt. "Model" figures come from the real-number model with its
-parameters from block runs at the same corner; "extracted integrator 1"
-means integrator 1 was simulated from its layout and the other blocks from
-their schematics.
+Every figure comes from one run, `bash .ci/run` on a clean clone of 06bf641,
+at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and
+ff_hot (1.98 V, 125 C). Min and max are over those corners (over the 20
+mismatch samples for the offset), and typ is tt. "Model" figures come from
+the real-number model with its parameters from block runs at the same
+corner; "extracted integrator 1" means integrator 1 was simulated from its
+layout and the other blocks from their schematics.
 
 | Quantity | Min | Typ (tt) | Max | Unit | Row's limit | From |
 |---|---|---|---|---|---|---|
-| Peak SNDR in 20 kHz, chopping at fs/2 | 71.58 | 84.61 | 85.94 | dB | at least 80 | model |
-| Dynamic range in 20 kHz (stretch) | 70.53 | 89.23 | 89.23 | dB | at least 86 (stretch) | model; not found at ss_cold |
-| Model against transistors, +1/4 FS estimate | 0.004 | 0.004 | 0.0075 | %FS | at most 0.2 | model and extracted integrator 1 |
-| Charge-balance error at +1/4 FS DC, 200 cycles | 0.0052 | 0.0052 | 0.0119 | %FS | at most 0.5 | extracted integrator 1 |
-| Input-referred offset, chopped at fs/2, 20 mismatch samples at ss_cold | 1.79 |  | 162.6 | uV | at most 500 | extracted integrator 1 |
-| Input-referred noise estimate, 20 kHz | 9.024 | 10.87 | 13.33 | uVrms | at most 15 | extracted integrator 1 |
-| Supply power | 1.065 | 1.065 | 1.065 | mW | at most 1.7 (tt) | extracted integrator 1 |
-| Integrator 1 output, least distance from a rail | 0.463 | 0.5989 | 0.6522 | V | at least 0.2 | extracted integrator 1 |
-| Integrator 2 output, least distance from a rail | 0.6035 | 0.7515 | 0.7815 | V | at least 0.2 | extracted integrator 1 |
-| OTA 1 DC gain | 63.65 | 67.88 | 68.47 | dB | at least 55 | schematic |
+| Peak SNDR in 20 kHz, chopping at fs/2 | 85 | 85.6 | 86.1 | dB | at least 80 | model |
+| Dynamic range in 20 kHz (stretch) | 86.35 | 86.35 | 88.43 | dB | at least 86 (stretch) | model |
+| Model against transistors, +1/4 FS estimate | 0.0047 | 0.015 | 0.015 | %FS | at most 0.2 | model and extracted integrator 1 |
+| Charge-balance error at +1/4 FS DC, 200 cycles | 0.0025 | 0.0025 | 0.0103 | %FS | at most 0.5 | extracted integrator 1 |
+| Input-referred offset, chopped at fs/2, 20 mismatch samples at ss_cold | 14.57 |  | 121.6 | uV | at most 500 | extracted integrator 1 |
+| Input-referred noise estimate, 20 kHz | 9.077 | 10.92 | 13.38 | uVrms | at most 15 | extracted integrator 1 |
+| Supply power | 1.066 | 1.066 | 1.066 | mW | at most 1.7 (tt) | extracted integrator 1 |
+| Integrator 1 output, least distance from a rail | 0.4607 | 0.5687 | 0.6496 | V | at least 0.2 | extracted integrator 1 |
+| Integrator 2 output, least distance from a rail | 0.5976 | 0.714 | 0.7848 | V | at least 0.2 | extracted integrator 1 |
+| OTA 1 DC gain | 63.13 | 66.55 | 67.09 | dB | at least 55 | schematic |
 | OTA 2 DC gain | 64.43 | 66.75 | 66.87 | dB | at least 55 | schematic |
-| OTA 1 phase margin, next stage as load | 78.51 | 79.85 | 83.65 | deg | at least 60 | schematic |
+| OTA 1 phase margin, next stage as load | 74.05 | 75.02 | 80.52 | deg | at least 60 | schematic |
 | OTA 2 phase margin, next stage as load | 83.23 | 83.64 | 84.12 | deg | at least 60 | schematic |
-| Comparator strobe to settled y | 1.15 | 1.4 | 2.2 | ns | at most 20 (own row) | schematic, CI run of 941fc6d |
+| Comparator strobe to settled y | 1.15 | 1.4 | 2.2 | ns | at most 20 (own row) | schematic |
 | Sequencer worst setup slack, slow and fast, 5 % derate | 95.67 | 95.67 | 95.67 | ns | at least 0 | routed sequencer |
 | Sequencer worst hold slack, slow and fast, 5 % derate | 0.1191 | 0.1191 | 0.1191 | ns | at least 0 | routed sequencer |
 
-The model's peak SNDR misses its 80 dB row at ss_hot (71.58 dB at
--20 dBFS), where OTA1's output swing is short (doc/notes/model.md); the row
-stands open, so kerchop is not signed off. The peak SNDR moves by about 1 dB
-with the chopper rate (doc/notes/model.md). The model curves below were
-drawn by scripts/plots.tcl (`make plots`) from the sndr runs of the same
-release run.
+Every row of the specification is met at every corner, on the model, the
+extracted integrator 1 and the schematics, and signoff ended the run with
+SIGNOFF PASS. The model holds each OTA as its measured open-loop transfer,
+and its peak SNDR lies between -5 and -2 dBFS at every corner
+(doc/notes/model.md). The model curves below were drawn by scripts/plots.tcl
+(`make plots`) from the sndr runs of the same CI run.
 
 ## Curves
 
