@@ -115,7 +115,7 @@ shared the eight cores, had not finished after the old 25 minutes.
 | `bash .ci/run` on clean clones of 34676c6 and d5e5069 | 8 | stopped by hand | a concurrent run had shown that they would fail (the model's SNDR at ss_hot, then the fault that this leaves unjudgeable); both shared the machine with a release run and the chopper-rate sweeps |
 | `bash .ci/run` on a clean clone of 14317e1 | 8 | 58 min 1 s (3481 s) | the long sine run shared the first half; the sndr benches, the model's block runs beside the four modulator runs and the sndr fault at four corners are new; SIGNOFF OPEN (model_sndr at ss_hot and its fault), 225 passed, 0 failed |
 | `bash .ci/run` on a clean clone of b72b892 | 8 | 84 min 33 s (5073 s) | two modulator runs of the comparator-step experiment and the OTA bench traces shared the machine (load averages 10 to 18); the comparator bench ran out of its 6 minutes at every corner; SIGNOFF FAIL on those rows and on the pending row of the model's fault, which was now caught |
-| `bash .ci/run` on a clean clone of 06bf641 | 8 | 70 min 18 s (4218 s) | alone on the machine but for one modulator run of the same experiment in its first minutes; SIGNOFF PASS for both configurations, 236 passed, 0 failed |
+| `bash .ci/run` on a clean clone of 06bf641 | 8 | 70 min 18 s (4218 s) | one modulator run of the same experiment and a `make -j2 sndr-rates` run, stopped after 6 minutes, shared its first minutes, and it ran alone after that; SIGNOFF PASS for both configurations, 236 passed, 0 failed |
 
 The run with 2 jobs had finished integrator 1's checks, the four modulator
 runs (two at a time, about 26 and 37 minutes a pair, with the 8-job run
