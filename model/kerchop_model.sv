@@ -171,25 +171,35 @@ module kerchop_model (
     table_size[ota] = count;
   endfunction
 
-  // The input that holds the output at x: the summing-node error.
-  function automatic real error_at(input int ota, input real x);
+  // Segment of the table where out + weight * in passes target, by its lower
+  // point, for a target inside the table. The sum rises along the table for
+  // any weight of 0 or more.
+  function automatic real level_at(input int ota, input int k, input real weight);
+    return table_out[ota][k] + weight * table_in[ota][k];
+  endfunction
+
+  function automatic int segment(input int ota, input real target, input real weight);
     int low, high, middle;
     low = 0;
     high = table_size[ota] - 1;
-    if (x <= table_out[ota][low])  return table_in[ota][low];
-    if (x >= table_out[ota][high]) return table_in[ota][high];
     while (high - low > 1) begin
       middle = (low + high) / 2;
-      if (table_out[ota][middle] <= x) low = middle;
+      if (level_at(ota, middle, weight) <= target) low = middle;
       else high = middle;
     end
-    return table_in[ota][low] + (x - table_out[ota][low]) * (table_in[ota][high] - table_in[ota][low])
-                                / (table_out[ota][high] - table_out[ota][low]);
+    return low;
   endfunction
 
-  // Left side of the charge balance below, at table point k.
-  function automatic real balance_at(input int ota, input int k, input real load);
-    return table_out[ota][k] + (1.0 + load) * table_in[ota][k];
+  // The input that holds the output at x: the summing-node error.
+  function automatic real error_at(input int ota, input real x);
+    int low, high;
+    high = table_size[ota] - 1;
+    if (x <= table_out[ota][0])    return table_in[ota][0];
+    if (x >= table_out[ota][high]) return table_in[ota][high];
+    low = segment(ota, x, 0.0);
+    high = low + 1;
+    return table_in[ota][low] + (x - table_out[ota][low]) * (table_in[ota][high] - table_in[ota][low])
+                                / (table_out[ota][high] - table_out[ota][low]);
   endfunction
 
   // INTEGRATOR STEP
@@ -203,24 +213,21 @@ module kerchop_model (
   // the step is never transferred.
   function automatic real transfer(input int ota, input real state, input real charge,
                                    input real load, input real settle);
-    int low, high, middle;
-    real target, settled;
+    int low, high;
+    real weight, target, settled;
+    weight = 1.0 + load;
     target = state + error_at(ota, state) + charge;
-    low = 0;
     high = table_size[ota] - 1;
-    if (target <= balance_at(ota, low, load)) begin
-      settled = table_out[ota][low];
-    end else if (target >= balance_at(ota, high, load)) begin
+    if (target <= level_at(ota, 0, weight)) begin
+      settled = table_out[ota][0];
+    end else if (target >= level_at(ota, high, weight)) begin
       settled = table_out[ota][high];
     end else begin
-      while (high - low > 1) begin
-        middle = (low + high) / 2;
-        if (balance_at(ota, middle, load) <= target) low = middle;
-        else high = middle;
-      end
-      settled = table_out[ota][low] + (target - balance_at(ota, low, load))
+      low = segment(ota, target, weight);
+      high = low + 1;
+      settled = table_out[ota][low] + (target - level_at(ota, low, weight))
                 * (table_out[ota][high] - table_out[ota][low])
-                / (balance_at(ota, high, load) - balance_at(ota, low, load));
+                / (level_at(ota, high, weight) - level_at(ota, low, weight));
     end
     return state + (1.0 - settle) * (settled - state);
   endfunction
