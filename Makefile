@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build test unit signoff pending typical ron-sweep crossings sine-headroom sndr-rates plots clean
+.PHONY: all build test release unit signoff pending typical ron-sweep crossings sine-headroom sndr-rates plots clean
 
 all: build
 
@@ -33,6 +33,15 @@ signoff: build
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# RELEASE
+# The release bars on every configuration: nothing may stand open.
+release: build
+	@for config in $(CONFIGS); do \
+	  echo "signoff run --release $$config"; \
+	  signoff run --release -j $(JOBS) $$config || exit 1; \
+	done
+	$(MAKE) unit
 
 # MAIN JOB AT THE TYPICAL CORNER
 typical: build

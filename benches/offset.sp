@@ -5,12 +5,9 @@ kerchop offset of the chopped integrator 1, input shorted at vcm, DAC +1 -1 -1 +
 
 .param period=195.3125n
 .param tclk=10n
-* reset, 32 chopped cycles, 16 cycles with chop held, and the phi1 that
-* ends the last
-* chop stops 10 ns into cycle 32, after its own edge there, so the last
-* reversal comes at the same time as every other
-.param tchop_stop={tclk+(16+32)*period+10n}
-.param tstop={tclk+64.75*period}
+* reset, the chopped cycles and the phi1 that ends the last
+.param chopped=32
+.param tstop={tclk+(16+chopped+0.75)*period}
 * patterns=2 runs the same sample again with the DAC pattern inverted
 .param patterns=1
 .param invert=0
@@ -33,9 +30,8 @@ rinn vcm_s inn 1k
 * CLOCK, RESET, CHOP, DAC PATTERN
 * int_reset is held for 16 cycles, so the common-mode loops settle from the
 * operating point, and falls just after the clk edge that starts cycle 0.
-* chop toggles 2 ns after every clk edge from cycle 1 to cycle 31, as the
-* sequencer's flip-flop does at fs/2, and then stays low, so cycles 32 to 48
-* show the raw offset of the same mismatch sample. y follows +1 -1 -1 +1
+* chop toggles 2 ns after every clk edge from cycle 1 on, as the
+* sequencer's flip-flop does at fs/2. y follows +1 -1 -1 +1
 * from cycle 0 and changes 10 ns after the edge, after p1 has risen, as the
 * comparator strobed by p1 does. At 3 ns it fell inside p2d at ss_cold and
 * glitched the DAC gates.
@@ -43,8 +39,7 @@ vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
 vrst rst_s 0 pwl(0 {vdd} {tclk+16*period+1n} {vdd} {tclk+16*period+1.2n} 0)
 rrst rst_s int_reset 200
-vchop chop_run 0 pulse(0 {vdd} {tclk+17*period+2n} 0.2n 0.2n {period-0.2n} {2*period})
-bchop chop_s 0 v = v(chop_run) * (time < {tchop_stop} ? 1 : 0)
+vchop chop_s 0 pulse(0 {vdd} {tclk+17*period+2n} 0.2n 0.2n {period-0.2n} {2*period})
 rchop chop_s chop 200
 vy y_s 0 pulse({invert*vdd} {(1-invert)*vdd} {tclk+3*period+10n} 0.2n 0.2n {2*period-0.2n} {4*period})
 ry y_s y 200

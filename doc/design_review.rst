@@ -5,7 +5,9 @@ The plan was reviewed against the specification before any circuit existed,
 by reading and hand arithmetic, and a second reading of the plan and the
 specification added four cases (S1 to S4). A review of the landed circuit,
 read from the waveforms of a whole CI run, added C1 to C6, and drawing
-integrator 1 added L1, and the model's first sweep added M1. Each row gives the failing case,
+integrator 1 added L1, and the model's first sweep added M1. A review of
+the modulator that met every row of the specification added D1 to D6. Each
+row gives the failing case,
 its severity, the fix, and the test or run that covers it. "Now" marks a test
 or run that exists in this tree; "later" marks one that is still on the
 pending list.
@@ -225,3 +227,83 @@ pending list.
        which raises its swing at ss_hot to 0.60 V.
      - Now: row model_sndr at every corner, 85.0 to 86.1 dB in the CI run
        of b72b892 (doc/notes/model.md), and fault_model_sndr.
+   * - D1
+     - The rows that tie the circuit to the model see only integrator 1. The
+       charge-balance estimate equals the input for any integrator 2 and
+       comparator, so a broken second stage reads the same (the ideal loop
+       with a2 doubled reads 0.0000 %FS while its SQNR falls from 84.9 to
+       44.7 dB).
+     - high
+     - The model replays each transistor run one cycle at a time: from the
+       circuit's x1, x2 and bit of every counted cycle, with its noise and
+       offsets off and the nominal capacitors of the corner, it steps both
+       integrators once and its x1 and x2 are compared with the circuit's
+       at the next read. A run with free-running states is printed beside
+       it, but forced bits make both integrators open-loop, so tiny
+       systematic errors drift it by tens of millivolts.
+     - Now: rows replay_x1_rms, replay_x1_max, replay_x2_rms and
+       replay_x2_max of the modulator bench at every corner, bounded at the
+       differences that a 3 % gain error in a1 or a2 gives, half the error
+       that costs 0.5 dB of the model's peak SNDR (doc/notes/model_replay.md).
+       A planted slip, integrator 2 stepping from this cycle's x1, is
+       applied by the unit tests to a copy of the model and read 121 mV rms
+       in x2.
+   * - D2
+     - At ss_hot OTA1's output cascodes leave saturation at the settled read
+       once the input grows beyond +1/4 FS (NMOS cascodes down to 0.085 V at
+       +/-0.56 FS DC against a Vdsat near 0.13 V), and nothing in the check
+       runs beyond +1/4 FS DC.
+     - medium
+     - More swing for OTA1 at ss_hot, for the next step of the plan.
+     - Later: modulator runs at ss_hot at +/-0.56 FS DC printing the
+       cascodes' least Vds - Vdsat at the reads, and the -6 dBFS sine make
+       target run at ss_hot.
+   * - D3
+     - At power-up x1's common mode sits far above vcm at ff_hot, so the
+       CMFB's bootstrapped output switches lift their boosted nodes to about
+       3.9 V against the substrate.
+     - low
+     - The bound is settled in doc/notes/clockgen_switches.md: every pair
+       of terminals of a 1.8 V device held to the kit's 2.30 V instant
+       limit for its thin oxide (the SOA of the thin-oxide varactor's model
+       card), with held levels within the specification's 1.98 V supply.
+       Gate to bulk of a conducting main switch and the boosted nodes
+       against the substrate are junctions and are printed, not bounded.
+     - Now: row switch_stress of the modulator bench over the whole run from
+       t = 0 at every corner, with the boosted nodes, the reverse junctions
+       and the gate to bulk of the main switches printed beside it. Later
+       (signoff/pending): the power-up at ss_cold and ff_hot breaks the
+       2.30 V limit in the first two cycles; the mend (OTA1's ctl
+       precharged during reset) needs a new port and layout of the drawn
+       ota1.
+   * - D4
+     - The check costs about 237 CPU-minutes (the table in
+       doc/notes/simulation_time.md), more than two cores can carry in
+       CI's 120 minutes.
+     - high
+     - The model's records run in Verilator (a hundredth of Icarus's time,
+       the same records bit for bit), the offset samples no longer simulate
+       16 chop-held cycles, the characterisation's offset deck runs 16
+       chopped cycles and takes OTA1's own offset from an operating point,
+       and the model's table search starts from its last segment.
+       Co-simulated sequencer logic, device bypass and a longer step limit
+       were tried and not kept.
+     - Now: the CPU table of a whole run before and after, in the
+       simulation-time note. Later (signoff/pending): the whole run pinned
+       to two cores.
+   * - D5
+     - The datasheet gave one supply power for every corner, the tt figure.
+     - low
+     - The datasheet and README give the modulator bench's power at every
+       corner with its run; the power row stays at tt.
+     - Now: power_mw of the modulator bench at every corner.
+   * - D6
+     - The modulator bench's time step does not resolve the latch's
+       regeneration, so one decision in 200 at ss_cold goes against x2.
+     - medium
+     - chgtol=1e-15 or gear resolve it at 1.6 to 2 times the CPU time of the
+       longest bench; a time-step probe on the latch did not shorten the
+       steps. None is in the bench while the check does not fit two cores.
+     - Now: row loop_decisions (at most 0 at every corner) of the modulator
+       bench. Later (signoff/pending): the row stays open until a setting
+       that resolves every decision is paid for.

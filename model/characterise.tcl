@@ -7,6 +7,8 @@ namespace eval characterise {
     # phi2 time left for the transfer after the non-overlap gaps
     variable transfer_time 90e-9
     variable osr 128
+    # chopped cycles of the offset deck, eight chopper periods at fs/2
+    variable offset_cycles 16
     # Fixed seeds of the mismatch draws, one a block.
     variable seeds {capacitors 2741 offset 3853 comparator 6007}
 }
@@ -105,16 +107,19 @@ proc characterise::printed {log name} {
     return $value
 }
 
-proc characterise::capacitors {directory header netlist int1_text} {
+# seed is the mismatch draw, by default the fixed one of the model's
+# parameters, and "" for nominal capacitors.
+proc characterise::capacitors {directory header netlist int1_text {seed fixed}} {
     variable seeds
     variable root
+    if {$seed eq "fixed"} { set seed [dict get $seeds capacitors] }
     set int2_text [measure::read_file [file join $root spice integrator2.spice]]
     set groups [list \
         cs1p [capacitor_units $int1_text tp_p bp_p] cs1n [capacitor_units $int1_text tp_n bp_n] \
         ci1p [capacitor_units $int1_text s_p x1p] ci1n [capacitor_units $int1_text s_n x1n] \
         cs2 [capacitor_units $int2_text ts_p bs_p] cd2 [capacitor_units $int2_text td_p bd_p] \
         ci2 [capacitor_units $int2_text s_p x2p] cl2 [capacitor_units $int2_text x2p vss]]
-    set log [run $directory capacitors [capacitor_deck $header $netlist [dict get $seeds capacitors] $groups]]
+    set log [run $directory capacitors [capacitor_deck $header $netlist $seed $groups]]
     set values {}
     foreach {name units} $groups {
         dict set values $name [printed $log $name]
@@ -183,18 +188,7 @@ proc characterise::merge_sweeps {inputs1 outputs1 inputs2 outputs2} {
 # end of the OTA's swing. Returns the inputs and outputs, rising.
 proc characterise::transfer_table {inputs outputs} {
     lassign [rising_transfer $inputs $outputs 3] inputs outputs
-    set zero ""
-    for {set k 1} {$k < [llength $inputs]} {incr k} {
-        set y0 [lindex $outputs $k-1]
-        set y1 [lindex $outputs $k]
-        if {$y0 <= 0.0 && $y1 > 0.0} {
-            set zero $k
-            set x0 [lindex $inputs $k-1]
-            set shift [expr {$x0 + ([lindex $inputs $k] - $x0) * (0.0 - $y0) / ($y1 - $y0)}]
-            break
-        }
-    }
-    if {$zero eq ""} { error "the output never rises through zero" }
+    lassign [zero_crossing $inputs $outputs] zero shift
     set last [expr {[llength $inputs] - 1}]
     set high $zero
     while {$high < $last && [lindex $outputs $high+1] > [lindex $outputs $high]} { incr high }
@@ -202,6 +196,20 @@ proc characterise::transfer_table {inputs outputs} {
     while {$low > 0 && [lindex $outputs $low-1] < [lindex $outputs $low]} { incr low -1 }
     set table_inputs [lmap x [lrange $inputs $low $high] {expr {$x - $shift}}]
     return [list $table_inputs [lrange $outputs $low $high]]
+}
+
+# The first segment of a rising-ordered transfer where the output rises
+# through zero: its upper point's index and the input at zero output.
+proc characterise::zero_crossing {inputs outputs} {
+    for {set k 1} {$k < [llength $inputs]} {incr k} {
+        set y0 [lindex $outputs $k-1]
+        set y1 [lindex $outputs $k]
+        if {$y0 <= 0.0 && $y1 > 0.0} {
+            set x0 [lindex $inputs $k-1]
+            return [list $k [expr {$x0 + ([lindex $inputs $k] - $x0) * (0.0 - $y0) / ($y1 - $y0)}]]
+        }
+    }
+    error "the output never rises through zero"
 }
 
 proc characterise::write_transfer {path inputs outputs} {
@@ -224,7 +232,9 @@ proc characterise::unity_frequency {frequencies magnitudes} {
     error "the response never falls to unity"
 }
 
-proc characterise::ota_deck {header netlist vdd core load} {
+# With a seed, the deck draws mismatch and closes the differential loop at
+# unity gain, so its operating point holds the input at the offset.
+proc characterise::ota_deck {header netlist vdd core load {seed ""}} {
     set chopper [expr {$core eq "ota1_core" ? "$vdd 0 0 $vdd" : ""}]
     set drive [expr {$core eq "ota1_core" ? "cha cha_b chb chb_b" : ""}]
     set bias [expr {$core eq "ota1_core" ? "ib_ota1" : "ib_ota2"}]
@@ -234,11 +244,30 @@ proc characterise::ota_deck {header netlist vdd core load} {
     foreach output {ib_ota1 ib_ota2 ib_cmp} {
         if {$output ne $bias} { lappend sources "r$output $output vdd 100k" }
     }
-    return [subst {[preamble "kerchop $core open-loop transfer" $header $netlist]
+    if {$seed eq ""} {
+        set title "kerchop $core open-loop transfer"
+        set input "vid vid 0 dc 0 ac 1"
+        set analyses {dc vid -5m 5m 50u
+let vod = v(outp) - v(outn)
+wrdata transfer.dat vod
+dc vid -200m 200m 2m
+let vod = v(outp) - v(outn)
+wrdata transfer_wide.dat vod
+ac dec 10 1 10g
+let gain = mag(v(outp) - v(outn))
+wrdata open.dat gain}
+    } else {
+        set title "kerchop $core offset, one mismatch draw"
+        set input "bvid vid 0 v = v(outn) - v(outp)"
+        set analyses {op
+let offset = v(vid)
+print offset}
+    }
+    return [subst {[preamble $title $header $netlist $seed]
 vdd vdd 0 $vdd
 xbias ib_ota1 ib_ota2 ib_cmp vcmi vdd 0 biasgen
 [join $sources \n]
-vid vid 0 dc 0 ac 1
+$input
 einp inp vcmi vid 0 0.5
 einn inn vcmi vid 0 -0.5
 xcore inp inn outp outn ctl $bias $drive vdd 0 $core
@@ -249,15 +278,7 @@ cload_n outn 0 $load
 .control
 set wr_singlescale
 set wr_vecnames
-dc vid -5m 5m 50u
-let vod = v(outp) - v(outn)
-wrdata transfer.dat vod
-dc vid -200m 200m 2m
-let vod = v(outp) - v(outn)
-wrdata transfer_wide.dat vod
-ac dec 10 1 10g
-let gain = mag(v(outp) - v(outn))
-wrdata open.dat gain
+$analyses
 .endc
 .end
 }]
@@ -278,6 +299,14 @@ proc characterise::ota {directory header netlist vdd core load} {
     set open [measure::read_table [file join $directory open.dat]]
     set unity [unity_frequency [measure::column $open frequency] [measure::column $open gain]]
     return [dict create gain $gain swing $swing unity $unity table $table]
+}
+
+# OTA1's own input offset on one mismatch draw, in one chopper state.
+# Chopping turns it into a square wave at the chopper rate.
+proc characterise::ota1_offset {directory header netlist vdd} {
+    variable seeds
+    set log [run $directory offset [ota_deck $header $netlist $vdd ota1_core 2e-12 [dict get $seeds offset]]]
+    return [printed $log offset]
 }
 
 # COMPARATOR
@@ -389,19 +418,14 @@ proc characterise::bench_body {path netlist {parameters {}}} {
 }
 
 # CHOPPED OFFSET
-# The offset bench's deck, on one fixed mismatch draw: the drift over the
-# chopped cycles is the residual offset, and over the cycles with chop held
-# it is OTA1's own offset with the switches' charge.
+# The offset bench's deck, on one fixed mismatch draw and over fewer chopped
+# cycles: the drift over them is the residual offset.
 proc characterise::offset_deck {header netlist} {
     variable root
     variable seeds
-    set body [lindex [bench_body [file join $root benches offset.sp] $netlist] 0]
+    variable offset_cycles
+    set body [lindex [bench_body [file join $root benches offset.sp] $netlist [dict create chopped $offset_cycles]] 0]
     return "[preamble {kerchop chopped offset, one mismatch draw} $header $netlist [dict get $seeds offset]]\n$body\n"
-}
-
-proc characterise::offset_result {directory} {
-    lassign [offsets [file join $directory offset.dat]] chopped raw
-    return [dict create residual $chopped raw $raw]
 }
 
 # PARAMETERS
@@ -411,6 +435,7 @@ proc characterise::parameters {directory} {
     variable osr
     variable transfer_time
     variable root
+    variable offset_cycles
     set header [measure::need_env SIGNOFF_HEADER]
     set netlist [measure::need_env SIGNOFF_NETLIST]
     set vdd [measure::need_env SIGNOFF_VDD]
@@ -430,9 +455,10 @@ proc characterise::parameters {directory} {
     set ota1 [ota [file join $directory ota1] $header $netlist $vdd ota1_core 2e-12]
     set ota2 [ota [file join $directory ota2] $header $netlist $vdd ota2_core $load2]
     set comparator [comparator [file join $directory comparator] $header $netlist $vdd]
+    set raw_offset [ota1_offset [file join $directory ota1_offset] $header $netlist $vdd]
 
     finish $offset_channel $offset_dir offset
-    set offset [offset_result $offset_dir]
+    set residual_offset [offsets [file join $offset_dir offset.dat] $offset_cycles]
 
     # SETTLING
     # OTA1's loop crossover in its phi2 network comes from the noise deck.
@@ -452,7 +478,7 @@ proc characterise::parameters {directory} {
         noise_v [expr {[dict get $noise noise] * sqrt($osr)}] \
         thermal_density [dict get $noise thermal_density] \
         flicker_corner_hz [dict get $noise flicker_corner] \
-        offset1_v [dict get $offset raw] residual_offset_v [dict get $offset residual] \
+        offset1_v $raw_offset residual_offset_v $residual_offset \
         comparator_offset_v [dict get $comparator offset] \
         swing1_v [dict get $ota1 swing] swing2_v [dict get $ota2 swing] \
         transfer1 [dict get $ota1 table] transfer2 [dict get $ota2 table] \

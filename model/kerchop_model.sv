@@ -178,25 +178,31 @@ module kerchop_model (
     return table_out[ota][k] + weight * table_in[ota][k];
   endfunction
 
-  function automatic int segment(input int ota, input real target, input real weight);
-    int low, high, middle;
-    low = 0;
-    high = table_size[ota] - 1;
-    while (high - low > 1) begin
-      middle = (low + high) / 2;
-      if (level_at(ota, middle, weight) <= target) low = middle;
-      else high = middle;
-    end
-    return low;
+  // The search walks from the segment that the same caller found last,
+  // because the states move by a few segments a cycle. It ends on the one
+  // segment whose lower point lies at or below target, as a bisection would.
+  int last_segment [2][2][2];   // OTA, integrator half, error or transfer
+
+  function automatic int segment(input int ota, input int half, input int kind,
+                                 input real target, input real weight);
+    int k;
+    k = last_segment[ota][half][kind];
+    if (k > table_size[ota] - 2) k = table_size[ota] - 2;
+    // level_at written out, because a function call costs Icarus more than
+    // the arithmetic
+    while (k > 0 && table_out[ota][k] + weight * table_in[ota][k] > target) k--;
+    while (k < table_size[ota] - 2 && table_out[ota][k + 1] + weight * table_in[ota][k + 1] <= target) k++;
+    last_segment[ota][half][kind] = k;
+    return k;
   endfunction
 
   // The input that holds the output at x: the summing-node error.
-  function automatic real error_at(input int ota, input real x);
+  function automatic real error_at(input int ota, input int half, input real x);
     int low, high;
     high = table_size[ota] - 1;
     if (x <= table_out[ota][0])    return table_in[ota][0];
     if (x >= table_out[ota][high]) return table_in[ota][high];
-    low = segment(ota, x, 0.0);
+    low = segment(ota, half, 0, x, 0.0);
     high = low + 1;
     return table_in[ota][low] + (x - table_out[ota][low]) * (table_in[ota][high] - table_in[ota][low])
                                 / (table_out[ota][high] - table_out[ota][low]);
@@ -211,19 +217,19 @@ module kerchop_model (
   // where it is linear. Past the table's ends the output stays at the end,
   // and the charge that would move it further is lost. A fraction settle of
   // the step is never transferred.
-  function automatic real transfer(input int ota, input real state, input real charge,
+  function automatic real transfer(input int ota, input int half, input real state, input real charge,
                                    input real load, input real settle);
     int low, high;
     real weight, target, settled;
     weight = 1.0 + load;
-    target = state + error_at(ota, state) + charge;
+    target = state + error_at(ota, half, state) + charge;
     high = table_size[ota] - 1;
     if (target <= level_at(ota, 0, weight)) begin
       settled = table_out[ota][0];
     end else if (target >= level_at(ota, high, weight)) begin
       settled = table_out[ota][high];
     end else begin
-      low = segment(ota, target, weight);
+      low = segment(ota, half, 1, target, weight);
       high = low + 1;
       settled = table_out[ota][low] + (target - level_at(ota, low, weight))
                 * (table_out[ota][high] - table_out[ota][low])
@@ -291,8 +297,27 @@ module kerchop_model (
     y  = 1'b0;
   end
 
+  // REPLAY
+  // A replay bench takes the comparator's place: it drives y and can load
+  // both states in phi1, and the model's own decisions stop from then on.
+  bit replay;
+
+  task automatic replay_bit(input bit value);
+    replay = 1;
+    y = value;
+  endtask
+
+  // Each half of integrator 1 takes half of x1, so a1p and a1n see the same
+  // state whatever split the model held.
+  task automatic load_state(input real x1_value, input real x2_value);
+    half_p = 0.5 * x1_value;
+    half_n = 0.5 * x1_value;
+    x1 = half_p + half_n;
+    x2 = x2_value;
+  endtask
+
   // COMPARATOR
-  always @(posedge clk) y <= (x2 + comparator_offset_v > 0.0);
+  always @(posedge clk) if (!replay) y <= (x2 + comparator_offset_v > 0.0);
 
   // RESET
   always @(posedge int_reset) begin
@@ -318,10 +343,10 @@ module kerchop_model (
       chopped = (chop ? -1.0 : 1.0) * (offset1_v + flicker_v);
       sampled += chopped + residual_offset_v - dac;
 
-      x2 = transfer(1, x2, a2 * x1 - b2 * dac, a2 + b2, settle2);
+      x2 = transfer(1, 0, x2, a2 * x1 - b2 * dac, a2 + b2, settle2);
 
-      half_p = 0.5 * transfer(0, 2.0 * half_p, a1p * sampled, a1p, settle1);
-      half_n = 0.5 * transfer(0, 2.0 * half_n, a1n * sampled, a1n, settle1);
+      half_p = 0.5 * transfer(0, 0, 2.0 * half_p, a1p * sampled, a1p, settle1);
+      half_n = 0.5 * transfer(0, 1, 2.0 * half_n, a1n * sampled, a1n, settle1);
       x1 = half_p + half_n;
     end
   end

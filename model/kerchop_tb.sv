@@ -8,7 +8,7 @@ module kerchop_tb;
   localparam real RELEASE = 32.3;          // cycles of rst_n low after the first clk edge
   localparam real PI = 3.14159265358979323846;
 
-  logic       clk;
+  logic       clk = 1'b0;   // no edge from X at time 0
   logic       rst_n;
   logic [1:0] rate;
   real        vin;

@@ -47,19 +47,24 @@ proc records::need_tool {name} {
 }
 
 # COMPILE
+# The records run in Verilator, which takes a 69632-cycle record in about a
+# hundredth of the time that Icarus needs. Both give the same record bit for
+# bit. Returns the path of the executable.
 proc records::compile {directory} {
     variable root
     variable sources
-    need_tool iverilog
+    need_tool verilator
     file mkdir $directory
-    set vvp [file join [file normalize $directory] kerchop.vvp]
-    file delete $vvp
+    set build [file join [file normalize $directory] verilator]
+    file delete -force $build
+    set image [file join $build kerchop_tb]
     set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -o $vvp {*}$paths 2>@1} message]} {
-        error "iverilog failed: $message"
+    if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style \
+            --top-module kerchop_tb --Mdir $build -o kerchop_tb {*}$paths 2>@1} message]} {
+        error "verilator failed: $message"
     }
-    if {![file exists $vvp]} { error "iverilog wrote no $vvp" }
-    return $vvp
+    if {![file executable $image]} { error "verilator wrote no $image" }
+    return $image
 }
 
 # PLUSARGS
@@ -165,20 +170,19 @@ proc records::read_record {path count} {
 
 proc records::check_output {output count} {
     if {![regexp -line "^kerchop_tb: $count cycles written\$" $output]} {
-        error "vvp did not finish the record: [string trim $output]"
+        error "the model did not finish the record: [string trim $output]"
     }
 }
 
 # RUN
-proc records::run {vvp directory parameters options} {
-    need_tool vvp
-    if {![file exists $vvp]} { error "no compiled model at $vvp" }
+proc records::run {image directory parameters options} {
+    if {![file executable $image]} { error "no compiled model at $image" }
     set arguments [plusargs $parameters $options]
     file mkdir $directory
     set path [record_path $directory $options]
     file delete $path
-    if {[catch {exec vvp -n $vvp {*}$arguments +out=$path 2>@1} output]} {
-        error "vvp failed: $output"
+    if {[catch {exec $image {*}$arguments +out=$path 2>@1} output]} {
+        error "the model failed: $output"
     }
     set count [dict get $options count]
     check_output $output $count
@@ -268,10 +272,10 @@ proc records::dynamic_range {amplitudes sndrs} {
 }
 
 # SWEEP
-# Runs a sine record at every amplitude, at most $parallel vvp processes at a
+# Runs a sine record at every amplitude, at most $parallel processes at a
 # time, and measures each record while the next ones run. A record's file is
 # removed once it has been read.
-proc records::sweep {vvp directory parameters {settings {}}} {
+proc records::sweep {image directory parameters {settings {}}} {
     variable fs
     variable band
     variable points
@@ -290,8 +294,7 @@ proc records::sweep {vvp directory parameters {settings {}}} {
     set seed [expr {[dict exists $settings seed] ? [dict get $settings seed] : $sweep_seed}]
     if {![dict exists $parameters vref]} { error "model parameter 'vref' is missing" }
     set vref [dict get $parameters vref]
-    need_tool vvp
-    if {![file exists $vvp]} { error "no compiled model at $vvp" }
+    if {![file executable $image]} { error "no compiled model at $image" }
     file mkdir $directory
 
     set waiting {}
@@ -313,7 +316,7 @@ proc records::sweep {vvp directory parameters {settings {}}} {
             set waiting [lassign $waiting job]
             lassign $job amplitude options arguments path
             file delete $path
-            set channel [open |[list vvp -n $vvp {*}$arguments +out=$path 2>@1] r]
+            set channel [open |[list $image {*}$arguments +out=$path 2>@1] r]
             fconfigure $channel -blocking 0
             set pool($channel) [list $amplitude $path ""]
             fileevent $channel readable [list records::collect $channel]
@@ -327,7 +330,7 @@ proc records::sweep {vvp directory parameters {settings {}}} {
         incr running -1
         if {$failure ne ""} { continue }
         if {$status ne ""} {
-            set failure "vvp failed at $amplitude dBFS: $status [string trim $output]"
+            set failure "the model failed at $amplitude dBFS: $status [string trim $output]"
             continue
         }
         if {[catch {
@@ -390,7 +393,7 @@ proc records::sweep {vvp directory parameters {settings {}}} {
         band $band]]
 }
 
-# Reads a finished vvp pipe, and on its end records the exit status.
+# Reads a finished model's pipe, and on its end records the exit status.
 proc records::collect {channel} {
     variable pool
     lassign $pool($channel) amplitude path output

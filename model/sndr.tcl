@@ -44,11 +44,11 @@ proc sndr::main {rates} {
     if {![file isdirectory $directory]} { error "SIGNOFF_DIR $directory is not a folder" }
     set parameters [characterise::parameters [file join $directory blocks]]
     set build [file join $directory model]
-    set vvp [records::compile $build]
+    set image [records::compile $build]
 
     set sweeps {}
     foreach rate $rates {
-        set sweep [records::sweep $vvp $build $parameters [dict create rate $rate]]
+        set sweep [records::sweep $image $build $parameters [dict create rate $rate]]
         write_sweep [file join $directory sndr_rate$rate.txt] $sweep
         write_spectrum [file join $directory spectrum_rate$rate.txt] $sweep
         dict set sweeps $rate $sweep

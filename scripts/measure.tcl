@@ -184,6 +184,35 @@ proc measure::cycle_times {times p1 p2d reset level settle count} {
     return [list $release $reads]
 }
 
+# For each time, the last edge ahead of it.
+proc measure::edges_before {edges times} {
+    set result {}
+    foreach t $times {
+        set last ""
+        foreach edge $edges {
+            if {$edge < $t} { set last $edge } else { break }
+        }
+        if {$last eq ""} { error "no edge ahead of $t" }
+        lappend result $last
+    }
+    return $result
+}
+
+# DECISIONS
+# Bits that go against the sign of the comparator input they were decided
+# on, counted where the input is at least floor in size.
+proc measure::decisions_against {levels bits floor} {
+    if {[llength $levels] != [llength $bits]} { error "[llength $levels] inputs for [llength $bits] bits" }
+    if {$floor <= 0} { error "the decision floor must be positive" }
+    set count 0
+    foreach level $levels bit $bits {
+        if {$bit ni {-1 1}} { error "bit '$bit' is not -1 or +1" }
+        if {![string is double -strict $level]} { error "input '$level' is not a number" }
+        if {abs($level) >= $floor && $level * $bit < 0} { incr count }
+    }
+    return $count
+}
+
 # Largest distance of the common mode of two waveforms from a level, at the
 # given times.
 proc measure::common_mode_error {times positive negative level at} {

@@ -5,6 +5,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model characterise.tcl]
 source [file join $root model records.tcl]
+source [file join $root scripts switch_stress.tcl]
+source [file join $root model replay.tcl]
 
 set cycles 200
 set a1 0.25
@@ -31,13 +33,30 @@ proc standard_cells {texts library} {
     return [join $cells \n]
 }
 
+# Returns the deck and the texts of the netlists it includes.
 proc transistor_deck {root header netlist library parameters} {
     lassign [characterise::bench_body [file join $root benches modulator.sp] $netlist $parameters] body included
-    measure::write_file [file join [file dirname $header] standard_cells.spice] [standard_cells $included $library]
-    return "[characterise::preamble {kerchop modulator, transistors} $header $netlist]
+    set cells [standard_cells $included $library]
+    measure::write_file [file join [file dirname $header] standard_cells.spice] $cells
+    set deck "[characterise::preamble {kerchop modulator, transistors} $header $netlist]
 .include [file join [file dirname $header] standard_cells.spice]
 $body
 "
+    return [list $deck [concat [list [measure::read_file $netlist] $cells] $included]]
+}
+
+# SWITCH STRESS
+# Every device of every bootstrapped switch is saved over the whole run from
+# t = 0, power-up included. The drawn integrator 1 names its switches' nets
+# after the schematic's instances.
+proc stress_deck {root deck texts path} {
+    set reference [lmap cell {integrator1 ota1 bootswitch} {measure::read_file [file join $root spice $cell.spice]}]
+    set switches [stress::switches $deck $texts $reference]
+    set control [stress::control $switches $path]
+    if {[regsub -line {^run$} $deck "[dict get $control save]\nrun\n[dict get $control write]" deck] != 1} {
+        error "no run line in the modulator deck"
+    }
+    return [list $deck $switches]
 }
 
 # Bench parameters that signoff passes as SIGNOFF_<NAME>, for --at.
@@ -74,7 +93,9 @@ proc main {} {
     # TRANSISTORS, BESIDE THE BLOCK RUNS
     set deck_dir [file join $directory transistors]
     file mkdir $deck_dir
-    set channel [characterise::start $deck_dir modulator [transistor_deck $root $header $netlist $kit_cells $parameters]]
+    lassign [transistor_deck $root $header $netlist $kit_cells $parameters] deck texts
+    lassign [stress_deck $root $deck $texts switch_stress.dat] deck switches
+    set channel [characterise::start $deck_dir modulator $deck]
     set model_parameters [characterise::parameters [file join $directory blocks]]
     characterise::finish $channel $deck_dir modulator
     file copy -force [file join $deck_dir modulator.log] [file join $deck_dir run.log]
@@ -82,18 +103,37 @@ proc main {} {
     set transistors [figures $output]
     puts $output
 
+    # SWITCH STRESS FIGURES
+    # The row takes the largest of |VGS|, |VGD| and |VDS| over the whole run.
+    # Where and when each worst falls goes to the log.
+    set stress_table [measure::read_table [file join $deck_dir switch_stress.dat]]
+    set worst [stress::figures $stress_table $switches]
+    set counted [stress::figures $stress_table $switches [expr {[dict get $transistors release_us] * 1e-6}]]
+    puts [stress::figures_text $worst]
+    puts stderr [join [lsearch -all -inline -regexp [split [stress::report $worst] \n] {^\s}] \n]
+    puts [format "switch_stress_v = %.4f" [stress::terminal_worst $worst]]
+    puts [format "switch_stress_counted_v = %.4f" [stress::terminal_worst $counted]]
+
     # MODEL
     set vin [expr {[dict exists $parameters vin] ? [dict get $parameters vin] : 0.25}]
     set model_dir [file join $directory model]
     file mkdir $model_dir
-    set vvp [records::compile $model_dir]
-    set record [records::run $vvp $model_dir $model_parameters [dict create rate 0 vin_dc $vin settle 0 count $cycles seed 1]]
+    set image [records::compile $model_dir]
+    set record [records::run $image $model_dir $model_parameters [dict create rate 0 vin_dc $vin settle 0 count $cycles seed 1]]
     set model_estimate [measure::charge_balance [dict get $record bits] [dict get $record x1] $a1 $vref]
 
     characterise::report $model_parameters
     puts [format "model_vest_v = %.6f" $model_estimate]
     puts [format "model_cb_error_pct = %.4f" [measure::error_pct $model_estimate [dict get $transistors vin_v] $full_scale]]
     puts [format "model_agree_pct = %.4f" [measure::error_pct $model_estimate [dict get $transistors vest_v] $full_scale]]
+
+    # MODEL REPLAY
+    # The model replays the transistor run's input, bits and reset state with
+    # its noise and offsets off, on the nominal capacitors of this corner.
+    set replay_dir [file join $directory replay]
+    set replay_parameters [replay::parameters [file join $directory blocks capacitors_nominal] $model_parameters]
+    set replay_vvp [replay::compile $replay_dir]
+    replay::report [replay::check $replay_vvp $replay_dir $replay_parameters [file join $deck_dir circuit_record.txt]]
 }
 
 # The tests source this file for its procedures alone.

@@ -2,15 +2,18 @@
 # Reads modulator.dat from DIR (default $SIGNOFF_DIR) and prints the figures
 # of the modulator bench.
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. model replay.tcl]
 
 set cycles 200
 set a1 0.25
 set vref 1.0
 set full_scale 1.0
 set settle 1e-9   ;# x1 and y are read this long before p1 falls
+set strobe_lead 1e-10   ;# x2 is read this long before the strobe
+set decision_floor 0.5e-3
 
 proc main {directory} {
-    global cycles a1 vref full_scale settle
+    global cycles a1 vref full_scale settle strobe_lead decision_floor
     set table [measure::read_table [file join $directory modulator.dat]]
     set time [measure::column $table time]
     set x1p [measure::column $table *x1p*]
@@ -46,8 +49,21 @@ proc main {directory} {
     }
     set stop [lindex $starts end]
 
+    # DECISIONS
+    # Each counted bit is decided at the p1 rise ahead of its read, on x2 as
+    # phi2 left it.
+    set strobes [measure::edges_before [measure::crossings $time $p1 $half rise] [lrange $starts 0 end-1]]
+    set decided [measure::differential $time $x2p $x2n [lmap t $strobes {expr {$t - $strobe_lead}}]]
+    set against [measure::decisions_against $decided $bits $decision_floor]
+    set least_decided [measure::worst [lmap v $decided {expr {abs($v)}}] min]
+
     # ESTIMATE
     set vin [expr {[lindex [measure::sample $time $source_p [list $stop]] 0] - [lindex [measure::sample $time $source_n [list $stop]] 0]}]
+
+    # RECORD FOR THE MODEL'S REPLAY
+    # x2 is read where x1 is, at the end of phi1 before the transfer.
+    set x2 [measure::differential $time $x2p $x2n $starts]
+    replay::write_record [file join $directory circuit_record.txt] $vin $bits $x1 $x2
     set estimate [measure::charge_balance $bits $x1 $a1 $vref]
     set error_pct [measure::error_pct $estimate $vin $full_scale]
 
@@ -132,6 +148,7 @@ proc main {directory} {
     }
     if {[llength $holds] == 0} { error "y never changes after reset" }
 
+    puts [format "release_us = %.6f" [expr {$release * 1e6}]]
     puts [format "vin_v = %.6f" $vin]
     puts [format "vest_v = %.6f" $estimate]
     puts [format "cb_error_pct = %.4f" $error_pct]
@@ -148,6 +165,8 @@ proc main {directory} {
     puts [format "casp_vsd_min_v = %.4f" [measure::worst $casp_vsd min]]
     puts [format "sum_cm_shift_mv = %.2f" [expr {$sum_shift * 1e3}]]
     puts [format "sum_cm_drift_mv = %.3f" [expr {$sum_drift * 1e3}]]
+    puts "decisions_against_x2 = $against"
+    puts [format "decided_x2_least_mv = %.4f" [expr {$least_decided * 1e3}]]
     puts "tran_iterations = [dict get $counts iterations]"
     puts "tran_timepoints = [dict get $counts timepoints]"
     puts [format "ones_share = %.4f" [expr {([llength [lsearch -all $bits 1]]) / double($cycles)}]]

@@ -63,6 +63,18 @@ check_error "transfer table that never crosses zero" {characterise::transfer_tab
 check_error "transfer table of unequal lengths" {characterise::transfer_table {0 1 2} {1 2}} "*differ in length"
 check_error "transfer table, short" {characterise::transfer_table {0 1} {-1 1}} "need at least 3 points*"
 
+# OTA1's own offset is the input where the swept output rises through zero.
+check "zero crossing between points" {lindex [characterise::zero_crossing {-2e-3 0.0 2e-3} {-0.5 -0.1 0.7}] 1} 0.25e-3 1e-15
+check "zero crossing below zero input" {lindex [characterise::zero_crossing {-2e-3 0.0 2e-3} {-0.7 0.1 0.5}] 1} -0.25e-3 1e-15
+check "zero crossing, first of two" {lindex [characterise::zero_crossing {0 1 2 3 4} {-1 1 -1 -1 1}] 1} 0.5 1e-15
+check_error "zero crossing, output falls through zero" {characterise::zero_crossing {0 1 2} {1 0 -1}} "*never rises through zero"
+set seeded_ota [characterise::ota_deck /header.spice /cells.spice 1.8 ota1_core 2e-12 3853]
+check "seeded OTA deck draws mismatch ahead of the header" {regexp {^[^\n]*\n\.option seed=3853\n\.include /header\.spice\n\.param MC_MM_SWITCH=1\n} $seeded_ota} 1
+check "seeded OTA deck closes the loop for its operating point alone" {
+    list [regexp {\nbvid vid 0 v = v\(outn\) - v\(outp\)\n} $seeded_ota] [regexp {\nop\n} $seeded_ota] [regexp {\n(ac|dc) } $seeded_ota]
+} {1 1 0}
+check "open-loop OTA deck draws no mismatch" {regexp {seed|MC_MM_SWITCH} [characterise::ota_deck /header.spice /cells.spice 1.8 ota1_core 2e-12]} 0
+
 # Unity-gain frequency of a one-pole response, 60 dB at DC and a pole at
 # 10 kHz, so 10 GHz.
 set frequencies {}
@@ -117,6 +129,7 @@ write_file [file join $work offset_cells.spice] ".subckt integrator1 a b\n.ends\
 set offset_text [characterise::offset_deck /header.spice [file join $work offset_cells.spice]]
 check "offset deck drops a listed cell" {regexp {spice/integrator1\.spice} $offset_text} 0
 check "offset deck keeps integrator2" {regexp "\\.include [file join $root spice integrator2.spice]" $offset_text} 1
+check "offset deck runs the model's chopped cycles" {regexp -line {^\.param chopped=16$} $offset_text} 1
 check "offset deck seeds its draw ahead of the header" {regexp {^[^\n]*\n\.option seed=3853\n\.include /header\.spice\n\.param MC_MM_SWITCH=1\n} $offset_text} 1
 
 # A printed figure must be there and be a number.
@@ -150,9 +163,13 @@ write_file [file join $work modulator_cells.spice] "* cells\n.subckt integrator1
 set modulator_text ""
 set kit_library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 check "modulator deck is written" {
-    set modulator_text [transistor_deck $root [file join $work header.spice] [file join $work modulator_cells.spice] $kit_library {release 0.5}]
+    lassign [transistor_deck $root [file join $work header.spice] [file join $work modulator_cells.spice] $kit_library {release 0.5}] modulator_text modulator_texts
     expr {[string length $modulator_text] > 0}
 } 1
+check "modulator deck's netlists: cells, standard cells, then its includes" {
+    list [string match "* cells*" [lindex $modulator_texts 0]] [regexp {\.subckt sky130_fd_sc_hd__dfrtp_1 } [lindex $modulator_texts 1]] \
+        [regexp {\.subckt kerchop } [lindex $modulator_texts 2]]
+} {1 1 1}
 check "modulator deck brings the sequencer's standard cells" {
     regexp {\.subckt sky130_fd_sc_hd__dfrtp_1 } [measure::read_file [file join $work standard_cells.spice]]
 } 1

@@ -116,20 +116,20 @@ set model_ideal {
     residual_offset_v 0 comparator_offset_v 0 swing1_v 10 swing2_v 10 vref 1.0 seed 1
 }
 set model_dir [file join $work model]
-set model_vvp ""
-check "model compiles" {set model_vvp [records::compile $model_dir]; file exists $model_vvp} 1
+set model_image ""
+check "model compiles" {set model_image [records::compile $model_dir]; file exists $model_image} 1
 check "model, ideal loop at +1/4 FS over 2000 cycles" {
-    records::estimate [records::run $model_vvp $model_dir $model_ideal {rate 0 vin_dc 0.25 settle 0 count 2000}] 0.25 1.0
+    records::estimate [records::run $model_image $model_dir $model_ideal {rate 0 vin_dc 0.25 settle 0 count 2000}] 0.25 1.0
 } 0.25 0.01
 check "model, first counted cycle starts from reset" {
-    lindex [dict get [records::run $model_vvp $model_dir $model_ideal {rate 3 vin_dc -0.3 settle 0 count 16}] x1] 0
+    lindex [dict get [records::run $model_image $model_dir $model_ideal {rate 3 vin_dc -0.3 settle 0 count 16}] x1] 0
 } 0.0
 check_error "model, plusarg missing" {
     set arguments [lsearch -all -inline -not [records::plusargs $model_ideal {rate 0 vin_dc 0.25 settle 0 count 20}] +gain2=*]
-    exec vvp -n $model_vvp {*}$arguments +out=[file join $model_dir missing.txt] 2>@1
+    exec $model_image {*}$arguments +out=[file join $model_dir missing.txt] 2>@1
 } "*plusarg +gain2=VALUE is missing*"
 check_error "model, parameter missing" {
-    records::run $model_vvp $model_dir [dict remove $model_ideal swing1_v] {rate 0 vin_dc 0.25 settle 0 count 20}
+    records::run $model_image $model_dir [dict remove $model_ideal swing1_v] {rate 0 vin_dc 0.25 settle 0 count 20}
 } "model parameter 'swing1_v' is missing"
 
 # MEASURED TRANSFERS
@@ -142,8 +142,8 @@ write_file $line1 "-2.5e-4 -0.5\n0 0\n2.5e-4 0.5\n"
 write_file $line2 "-2e-4 -0.6\n2e-4 0.6\n"
 check "model, a transfer file of the same line reads the same record" {
     set options {rate 0 vin_dc 0.9 settle 0 count 300}
-    set plain [records::run $model_vvp $model_dir $model_line $options]
-    set tabled [records::run $model_vvp $model_dir [dict merge $model_line [list transfer1 $line1 transfer2 $line2]] $options]
+    set plain [records::run $model_image $model_dir $model_line $options]
+    set tabled [records::run $model_image $model_dir [dict merge $model_line [list transfer1 $line1 transfer2 $line2]] $options]
     set largest 0.0
     foreach a [dict get $plain x1] b [dict get $tabled x1] { set largest [expr {max($largest, abs($a - $b))}] }
     set clipped [expr {[measure::worst [dict get $plain x1] max] == 0.5}]
@@ -152,18 +152,18 @@ check "model, a transfer file of the same line reads the same record" {
 check "model, a transfer file of gain 1e6 at +1/4 FS" {
     set steep [file join $model_dir steep.txt]
     write_file $steep "-1e-5 -10\n1e-5 10\n"
-    records::estimate [records::run $model_vvp $model_dir [dict merge $model_ideal [list transfer1 $steep transfer2 $steep]] \
+    records::estimate [records::run $model_image $model_dir [dict merge $model_ideal [list transfer1 $steep transfer2 $steep]] \
         {rate 0 vin_dc 0.25 settle 0 count 2000}] 0.25 1.0
 } 0.25 0.01
 check_error "model, a transfer file that turns back" {
     set turning [file join $model_dir turning.txt]
     write_file $turning "-1e-3 -1\n0 0\n1e-3 1\n2e-3 0.9\n"
-    records::run $model_vvp $model_dir [dict merge $model_ideal [list transfer1 $turning]] {rate 0 vin_dc 0.25 settle 0 count 20}
+    records::run $model_image $model_dir [dict merge $model_ideal [list transfer1 $turning]] {rate 0 vin_dc 0.25 settle 0 count 20}
 } "*does not rise at line 4*"
 check_error "model, a transfer file with a word in it" {
     set worded [file join $model_dir worded.txt]
     write_file $worded "-1e-3 -1\nzero 0\n1e-3 1\n"
-    records::run $model_vvp $model_dir [dict merge $model_ideal [list transfer2 $worded]] {rate 0 vin_dc 0.25 settle 0 count 20}
+    records::run $model_image $model_dir [dict merge $model_ideal [list transfer2 $worded]] {rate 0 vin_dc 0.25 settle 0 count 20}
 } "*line 2 is not a pair of numbers*"
 check_error "model, a transfer file that is not there" {
     records::plusargs [dict merge $model_ideal [list transfer1 [file join $model_dir none.txt]]] {rate 0 vin_dc 0.25 settle 0 count 20}

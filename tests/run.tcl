@@ -50,20 +50,22 @@ interp alias {} write_file {} measure::write_file
 
 # IDEAL MODULATOR
 # Second-order Boser-Wooley loop with a1 = b1 = 1/4, a2 = 1/2, b2 = 1/4.
-# Returns bits for cycles 0..N-1 and x1 for cycles 0..N.
+# Returns bits for cycles 0..N-1, and x1 and x2 for cycles 0..N.
 proc ideal_modulator {vin cycles {offset 0.0} {start 0.0}} {
     set x1 $start
     set x2 0.0
     set bits {}
     set states [list $x1]
+    set second [list $x2]
     for {set n 0} {$n < $cycles} {incr n} {
         set bit [expr {$x2 >= 0 ? 1 : -1}]
         set x2 [expr {$x2 + 0.5 * $x1 - 0.25 * $bit}]
         set x1 [expr {$x1 + 0.25 * ($vin + $offset - $bit)}]
         lappend bits $bit
         lappend states $x1
+        lappend second $x2
     }
-    return [list $bits $states]
+    return [list $bits $states $second]
 }
 
 # CHARGE BALANCE
@@ -301,18 +303,22 @@ check_error "solver counts missing" {measure::solver_counts "Total iterations = 
 # released on a clk edge, 1 mA from 1.8 V. Options: late_y moves each new bit
 # into the second half of phi2, inside p2d; kick is added after p1d falls on
 # the cycles in kicked; x1_cm and x2_cm are dicts of common-mode shifts by
-# cycle; start is the state that reset leaves on x1.
+# cycle; start is the state that reset leaves on x1. With x2 set, x2 follows
+# the ideal loop in place of a fixed 0.1 V, and the bits of the counted
+# cycles in against go the other way.
 proc synthetic_run {path vin cycles args} {
-    array set option {late_y 0 kick 0.0 kicked {} x1_cm {} x2_cm {} start 0.0 sum_cm {} ring {} cascode {}}
+    array set option {late_y 0 kick 0.0 kicked {} x1_cm {} x2_cm {} start 0.0 sum_cm {} ring {} cascode {} x2 0 against {}}
     array set option $args
-    lassign [ideal_modulator $vin [expr {$cycles + 4}] 0.0 $option(start)] bits states
+    lassign [ideal_modulator $vin [expr {$cycles + 4}] 0.0 $option(start)] bits states second
     set period 195.3125e-9
     set vdd 1.8
     set rows [list "time v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.y) v(xdut.p1) v(xdut.p2d) v(xdut.int_reset) v(xdut.xint1.s_p) v(xdut.xint1.s_n) v(xdut.vcmi) v(inp_s) v(inn_s) v(vdd_src) i(vdd) v(xdut.xint1.xota_xcore_srcp) v(xdut.xint1.xota_xcore_srcn) v(xdut.xint1.xota_xcore_cascp) v(xdut.xint1.xota_xcore_cascn)"]
     set release [expr {2.0 * $period + 1e-9}]
     for {set n 0} {$n < [llength $bits]} {incr n} {
         set counted [expr {$n - 2}]
-        set y [expr {[lindex $bits $n] > 0 ? $vdd : 0.0}]
+        set bit [lindex $bits $n]
+        if {$counted in $option(against)} { set bit [expr {-$bit}] }
+        set y [expr {$bit > 0 ? $vdd : 0.0}]
         set next_bit [lindex $bits [expr {min($n + 1, [llength $bits] - 1)}]]
         set y_late [expr {$option(late_y) ? ($next_bit > 0 ? $vdd : 0.0) : $y}]
         set kick [expr {$counted in $option(kicked) ? $option(kick) : 0.0}]
@@ -326,8 +332,9 @@ proc synthetic_run {path vin cycles args} {
             set t [expr {$n * $period + $offset}]
             set reset [expr {$t < $release ? $vdd : 0.0}]
             set level [expr {$offset >= 0.9 * $period ? $y_late : $y}]
+            set x2 [expr {$option(x2) ? [lindex $second [expr {$offset >= 0.9 * $period ? $n + 1 : $n}]] : 0.1}]
             lappend rows [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6e %.6f %.6f %.6f %.6f" $t \
-                [expr {0.9 + $cm1 + $x / 2}] [expr {0.9 + $cm1 - $x / 2}] [expr {0.95 + $cm2}] [expr {0.85 + $cm2}] \
+                [expr {0.9 + $cm1 + $x / 2}] [expr {0.9 + $cm1 - $x / 2}] [expr {0.9 + $cm2 + $x2 / 2}] [expr {0.9 + $cm2 - $x2 / 2}] \
                 $level [expr {$vdd * $p1}] [expr {$vdd * $p2d}] $reset \
                 [expr {0.46 + $cms + 0.001}] [expr {0.46 + $cms - 0.001}] 0.45 \
                 [expr {0.9 + $vin / 2}] [expr {0.9 - $vin / 2}] $vdd -1e-3 $source_n $source_n $source_p $source_p]
@@ -406,6 +413,35 @@ proc cycle_least {vin counted} {
 }
 check "post script, NMOS cascode source raised on one cycle" {expr {[figure $cascode_output casn_vds_min_v] - ([cycle_least 0.25 40] - 0.7)}} 0.0 1e-4
 check "post script, PMOS cascode source lowered on one cycle" {expr {[figure $cascode_output casp_vsd_min_v] - (1.25 - (1.8 - [cycle_least 0.25 90]))}} 0.0 1e-4
+# DECISIONS AGAINST X2
+# In the ideal loop every bit has the sign of x2. Counted cycles whose x2 is
+# 0.5 mV or more are turned against it. At +1/4 FS counted cycle 14 decides
+# on x2 = 0 exactly.
+proc decided_levels {vin} {
+    lassign [ideal_modulator $vin 204] bits states second
+    return [lrange $second 2 201]
+}
+check "post script, decisions follow x2" {figure [post_run decided 0.25 200 x2 1] decisions_against_x2} 0
+set turned {}
+foreach counted {5 60 61 150} {
+    if {abs([lindex [decided_levels 0.25] $counted]) >= 0.5e-3} { lappend turned $counted }
+}
+check "post script, four turned decisions have x2 beyond the floor" {llength $turned} 4
+check "post script, decisions against x2" {figure [post_run turned 0.25 200 x2 1 against $turned] decisions_against_x2} 4
+check "post script, a turned decision on x2 = 0 is not counted" {
+    figure [post_run turned_zero 0.25 200 x2 1 against {5 14}] decisions_against_x2
+} 1
+check "post script, least x2 at a decision" {figure [post_run decided_least 0.25 200 x2 1] decided_x2_least_mv} 0.0 1e-4
+check "measure, decisions against, negative input" {measure::decisions_against {-0.002 0.001 -0.0004} {1 1 1} 0.5e-3} 1
+check "measure, decisions against, positive input" {measure::decisions_against {0.002 -0.001 0.0004} {-1 -1 -1} 0.5e-3} 1
+check "measure, decisions against, at the floor" {measure::decisions_against {0.0005 -0.0005} {-1 1} 0.5e-3} 2
+check_error "measure, decisions against, lists differ" {measure::decisions_against {0.1 0.2} {1} 0.5e-3} "*2 inputs for 1 bits*"
+check_error "measure, decisions against, bad bit" {measure::decisions_against {0.1} {0} 0.5e-3} "bit '0'*"
+check_error "measure, decisions against, garbled input" {measure::decisions_against {x} {1} 0.5e-3} "input 'x'*"
+check "measure, edges before" {measure::edges_before {1 3 5} {2 4 6}} {1 3 5}
+check "measure, edges before, two edges in one gap" {measure::edges_before {1 1.5 3} {2 4}} {1.5 3}
+check_error "measure, edges before, none ahead" {measure::edges_before {3 5} {2 4}} "no edge ahead of 2"
+
 file mkdir [file join $work empty]
 check_error "post script, missing data" {exec tclsh $post [file join $work empty]} "*cannot read*"
 check_error "post script, run cut short" {post_run cut 0.25 150} "*need 201*"
@@ -433,7 +469,8 @@ check_error "sine post script, missing data" {exec tclsh $sine_post [file join $
 
 # OFFSET POST SCRIPT
 # A synthetic offset run: leaky integrator at A = 562 with -300 uV over the
-# 32 chopped cycles and +800 uV over the 16 cycles after chopping stops.
+# 32 chopped cycles and +800 uV over 16 more, which the post script must not
+# read.
 proc synthetic_offset {path chopped raw {pattern {1 -1 -1 1}}} {
     set period 195.3125e-9
     set vdd 1.8
@@ -462,7 +499,9 @@ synthetic_offset [file join $work offset offset.dat] -300e-6 800e-6
 set output ""
 check "offset post script runs" {set output [exec tclsh $offset_post [file join $work offset]]; string length $output} 1 1e9
 check "offset post script, chopped -300 uV reads 300 uV" {figure $output offset_uv} 300.0 15.0
-check "offset post script, raw +800 uV" {figure $output raw_offset_uv} 800.0 40.0
+source $offset_post
+check "offset over 16 chopped cycles" {expr {[offsets [file join $work offset offset.dat] 16] * 1e6}} -300.0 15.0
+check_error "offset over more cycles than the run holds" {offsets [file join $work offset offset.dat] 60} "only * phi2*"
 check_error "offset post script, one pattern prints no difference" {figure $output pattern_difference_uv} "no pattern_difference_uv*"
 synthetic_offset [file join $work offset offset_inverted.dat] -300e-6 800e-6 {-1 1 1 -1}
 set output [exec tclsh $offset_post [file join $work offset]]
@@ -480,7 +519,7 @@ check_error "offset post script, missing data" {exec tclsh $offset_post [file jo
 
 # RESULT
 # MODEL, SPECTRUM AND SEQUENCER
-foreach cases {characterise_cases.tcl sequencer_cases.tcl model_cases.tcl} {
+foreach cases {characterise_cases.tcl sequencer_cases.tcl model_cases.tcl switch_stress_cases.tcl replay_cases.tcl} {
     source [file join $root tests $cases]
 }
 

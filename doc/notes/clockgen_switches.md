@@ -52,13 +52,52 @@ XM8 now carries at most 1.32 V from drain to source and XM11 at most 1.66 V (pai
 
 ### Voltage limits
 
-The kit on this machine (sky130A under $PDK_ROOT) has no document that gives operating or reliability limits for the 1.8 V devices. There is no device or design-rule manual, only models, decks and symbol libraries. We therefore hold every terminal pair of a 1.8 V device to 1.98 V, the highest supply of the specification, transients included. The only gate-oxide figures in the kit are the disabled SOA checks in the model of the thin-oxide varactor (cap_var_lvt), whose oxide (4.26 nm) matches that of nfet_01v8 (4.15 nm). They flag more than 2.071 V for over 100 ns, more than 2.161 V for over 20 ns and more than 2.301 V at any time. These figures come from a model card and are not a rating.
+The SkyWater SKY130 PDK documentation gives, in its device details for the 1.8V NMOS FET, the 1.8V low-VT NMOS FET and the 1.8V PMOS FET, the "Operating Voltages where SPICE models are valid": VDS and VGS from 0 to 1.95 V (PMOS 0 to -1.95 V) and VBS from +0.3 to -1.95 V (PMOS -0.1 to +1.95 V). These are the ranges over which the models were fitted, not breakdown or lifetime ratings, and the kit on this machine (sky130A under $PDK_ROOT) holds no other limit. The only gate-oxide time limits in the kit are the disabled SOA checks in the model card of the thin-oxide varactor (cap_var_lvt), whose oxide (4.26 nm) matches that of nfet_01v8 (4.15 nm). They flag more than 2.071 V for over 100 ns, more than 2.161 V for over 20 ns and more than 2.301 V at any time.
 
-Open points on stress:
+The bound we hold every 1.8 V device of a bootstrapped switch to:
 
-- At ff_hot, a few nodes exceed 1.98 V by up to 34 mV at the edges (stress_oxide_v 2.014 V, stress_junction_v 2.014 V, stress_channel_v 2.013 V). `pass` and `mid` are inverter outputs of `on` and `on_b` and overshoot vdd by Miller coupling when their inputs switch. The top plate rises 30 mV above vdd at turn-on, when XM6 shares the charge of `pass` with the floating bottom plate, and the floating plate dips 25 mV below vss when `off` falls. These peaks stay below the varactor SOA figure of 2.071 V. At ss_cold and tt every pair stays below 1.98 V.
-- The gate node and the top plate reach v(in)+vdd, up to 3.66 V at ff_hot. The drain junction of XM8 and the n-well of XM1 and XM3 see this against the substrate, and `stack` (source of XM8, drain of XM11) sees up to 3.26 V. These are n+ to p-well and n-well to p-substrate junctions, not oxide. No document on this machine rates them for a 1.8 V device. The kit models the same n+ to p-well junction as the 5.5 V diode sky130_fd_pr__diode_pw2nd_05v5, with a breakdown of 11.7 V. Every bootstrapped switch has these junctions.
-- The gate-to-bulk voltage of XMS, XM4, XM5 and XM8 reaches the same 3.66 V. Their channels are inverted while the gate is boosted, so the oxide carries the gate-to-source and gate-to-drain voltages listed above and the rest drops across the depletion layer under the channel. We do not count this as an oxide excess.
+| Quantity | Bound |
+|---|---|
+| abs(VGS), abs(VGD), abs(VDS), any level lasting longer than a clock edge | 1.98 V |
+| the same, at a clock edge, for less than 1 ns | 2.16 V |
+| source or drain to bulk, reverse | no bound of 1.95 V, figure listed |
+| gate to bulk of a conducting main switch, gate node and top plate against the substrate | no oxide bound, figures listed |
+
+The specification's own supply reaches 1.98 V at ff_hot, so every static gate of the chip, the standard cells included, already carries 1.98 V across its oxide and channel there, 30 mV over the model range. A bootstrapped switch must not stress a device more than an inverter on the same supply does, so 1.98 V is the bound for held levels. At every edge the clock phases themselves overshoot (p1_b and p2_b reach 2.11 V and p1 and p2 dip to -0.09 V at ff_hot, for up to 0.8 ns), and every device they drive sees that. We accept such edge excursions up to 2.16 V. The varactor's card flags that level only after 20 ns, and 2.071 V only after 100 ns, while an edge lasts under 1 ns.
+
+While the main switch XMS conducts, its channel is inverted and sits between v(in) and v(out), so the oxide carries only VGS and VGD, about vdd. The rest of its gate-to-bulk voltage, up to v(in), drops across the depletion layer between the channel and the p-well. This holds whenever the gate is boosted, because the gate then sits about vdd above in, far above the threshold. The gate node is also the drain of XM8 (n+ in the p-well), the top plate is the n-well of XM1 and XM3, and `stack` floats while the switch is on. These are reverse-biased junctions to v(in)+vdd and above, outside the VBS range of the models. The kit models the same n+ to p-well junction as the 5.5 V diode sky130_fd_pr__diode_pw2nd_05v5, with a breakdown of 11.7 V. Every bootstrapped switch has these junctions, so their figures are listed and not bounded.
+
+The switch bench of `make ron-sweep` stays within the bound. At ff_hot a few of its nodes exceed 1.98 V by up to 34 mV at the edges (stress_oxide_v 2.014 V, stress_junction_v 2.014 V, stress_channel_v 2.013 V). `pass` and `mid` are inverter outputs of `on` and `on_b` and overshoot vdd by Miller coupling when their inputs switch. The top plate rises 30 mV above vdd at turn-on, when XM6 shares the charge of `pass` with the floating bottom plate, and the floating plate dips 25 mV below vss when `off` falls.
+
+### Stress over the modulator run
+
+`scripts/switch_stress.tcl` finds every bootstrapped switch in the netlists that the modulator bench simulates and saves the four terminals of each of its 12 MOSFETs. Schematic instances are found as instances of `bootswitch`. In the extracted integrator 1 the devices carry no names, so the schematic of integrator 1 names the instances, and a device belongs to an instance when one of its terminals is one of that instance's internal nets (xsin_p_gate, xota_xcmfb_xsw_op_top and so on). The script fails when an instance has no devices or a count other than that of the cell. There are 14 switches: Xsin_p, Xsin_n and the four CMFB switches of ota1 in the extracted integrator 1, and Xsx_p, Xsx_n, Xsx_short, Xsd_short and the four CMFB switches of ota2 in integrator 2.
+
+We ran the modulator decks of the last whole check at four corners, shortened to the 32 reset cycles and 12 counted cycles (tstop = tclk + 46.75 periods), from t = 0, pinned to one core. The bench integrates with trapezoidal steps, which alternate from point to point after fast edges and add up to about 0.2 V to the peaks. At ff_hot we therefore also ran the same deck with `method=gear`, which we take as the reference. Cycle numbers count clk periods from the first edge, and counted cycles begin at cycle 34.
+
+| Figure (worst device, cycle) | tt | ss_cold | ss_hot | ff_hot, trap | ff_hot, gear |
+|---|---|---|---|---|---|
+| abs(VGS), whole run | 2.19 V (ota2 Xsw_op XMS, 0.02) | 1.90 V | 1.98 V | 2.29 V | 2.46 V (ota2 Xsw_op XMS, 0.01) |
+| abs(VGD), whole run | 2.10 V (ota1 Xsw_on XMS, 1.02) | 1.99 V | 2.00 V | 2.47 V | 2.48 V (ota1 Xsw_op XMS, 0.02) |
+| abs(VDS), whole run | 1.97 V | 2.35 V (ota2 Xsw_op XM11, 1.00) | 2.08 V (Xsx_short XM11, 2.53) | 2.16 V | 2.16 V (ota1 Xsw_op XM9, 0.52) |
+| abs(VGS), abs(VGD), abs(VDS), counted cycles | 2.08 V (Xsx_short XM3) | 1.84 V | 1.85 V | 2.27 V | 2.11 V (ota1 Xsw_op XM9, gate p2_b) |
+| gate node or top plate against vss, whole run | 3.61 V (Xsx_short, 1.52) | 3.22 V | 3.23 V | 3.96 V (ota2 Xsw_on, 0.52) | 3.84 V (Xsx_p, 0.04) |
+| the same, counted cycles | 2.94 V | 2.66 V | 2.63 V | 3.18 V | 3.08 V (Xsx_p) |
+| gate to bulk of a conducting XMS, whole run | 3.61 V | 3.22 V | 3.23 V | 3.96 V | 3.84 V |
+| reverse junction, whole run (`stack` of XM8 and XM11 included) | 3.61 V | 3.61 V | 3.62 V | 4.01 V | 3.84 V |
+
+From cycle 12 on, the switches stay within the bound at every corner. At ff_hot (gear) no pair exceeds 2.16 V, and none stays above 1.985 V for longer than 0.7 ns. The 2.11 V is the overshoot of p2_b on the gate of XM9. The longest level above 1.98 V is `mid` of ota1's output switches at 1.9802 V for 11 ns, 1 mV above the local vdd, which we do not count. The 2.27 V of the trapezoidal run is point-to-point alternation (the gate node of Xsd_short swings between -0.17 V and 0.07 V on successive points after turn-off), and at tt the same alternation gives 2.08 V.
+
+### Power-up
+
+The operating point leaves the floating nodes of both CMFB networks at arbitrary levels, and x1 and x2 start at the rail. At ff_hot the x1 common mode sits at 1.95 V against a vcm of 0.99 V for 11 cycles (doc/notes/modulator_startup.md). The power-up at ff_hot breaks the bound, and at tt the first edges give 2.19 V:
+
+- At the first p1 edge (cycle 0.02) the Cr plate refp of ota1's output switches is kicked to 2.42 V while the switch is off, so its XMS carries 2.48 V from gate to drain. ota2's output switches see 2.46 V at the same edge.
+- While ctl is still far from its level (cycles 0.25 to 12), refp rises up to 0.4 V over vdd for 0.38 ns at p1 edges, and XMS of ota1's output switches carries 2.35 V from gate to drain. After cycle 12 refp never exceeds vdd. The likely cause is the step of refbp from ctl to vbias at p1, which is the ctl error (0.83 V at the start), but refbp was not saved in these runs.
+- The boosted nodes follow x1 and x2 up. The gate nodes and top plates reach 3.84 V (Xsx_p) against the substrate and 3.54 V on ota1's output switches, against 3.08 V in the counted cycles. Their n-wells and XM8 drains are junctions and stay far below the 11.7 V of the kit's diode model.
+- At ss_cold and ss_hot the floating `stack` of ota2's output switches and of Xsx_short reaches 3.6 V while the switch is on. At turn-off, mid falls before XM11 has discharged it, and XM11 carries 2.35 V (ss_cold) and 2.08 V (ss_hot) from drain to source for about 0.1 ns in the first three cycles.
+
+The smallest mend is to precharge ota1's CMFB control node ctl to its bias level (vbias) during reset, through one nfet_01v8_lvt driven by `rst`, which becomes a new port of ota1. The output common mode then starts near vcm instead of at the rail, refbp steps by the working ctl error of about 18 mV instead of 0.83 V, and refp should no longer rise over vdd. The output switches should then see their counted-cycle figures from the start (at most 2.11 V, at the p2_b edge, and boosted nodes of 2.86 V to 2.89 V at ff_hot). ota2, whose x2 leaves the rail within 7 cycles, needs the same precharge for its own output switches and for Xsx_p, Xsx_n and Xsx_short, which sample x1. The mend changes ota1, a drawn block, so it needs a new layout and a rerun of integrator 1's checks, and has not been made. While ctl is held, the common-mode loop is open, so the common-mode error at release must be checked against the row for x1 left by the reset.
 
 ## Clock generator
 
@@ -126,4 +165,6 @@ The bench uses a 50 ps transient step. With 20 ps, ngspice stopped at the clk fa
 | bootswitch, 2 pF, whole range | 912 ohm | 1.82 ns | 879 ohm | 1.76 ns |
 | bootswitch, 0.5 pF, whole range | 912 ohm | 0.46 ns | 879 ohm | 0.44 ns |
 
-At ss_cold the transmission gate has a dead band around vcm (28 kohm at 0.80 V, 325 kohm at 0.90 V). The lvt NMOS alone is already 3.4 kohm at 0.80 V, and the PMOS alone is 420 kohm at 0.90 V. A CMFB switch that sits at vcm must therefore be a `bootswitch`, or the level it switches must be moved below about 0.6 V or above about 1.3 V. The design now has no transmission gate: the CMFB switches at vcm and at the outputs, the x1 and x2 reset shorts and the bottom-plate shorts of integrator 2 are all `bootswitch` cells. The transmission-gate row stays in the sweep to show why.
+At ss_cold the transmission gate has a dead band around vcm (28 kohm at 0.80 V, 325 kohm at 0.90 V). The lvt NMOS alone is already 3.4 kohm at 0.80 V, and the PMOS alone is 420 kohm at 0.90 V. A CMFB switch that sits at vcm must therefore be a `bootswitch`, or the level it switches must be moved below about 0.6 V or above about 1.3 V. The input switches of integrator 1, the x1 sampling switches of integrator 2, the bottom-plate shorts of integrator 2 (Xsx_short, Xsd_short) and the CMFB switches at vcm and at the outputs of both OTAs are `bootswitch` cells.
+
+The x1 and x2 reset shorts are transmission gates (nfet_01v8_lvt with pfet_01v8, W 10 um in integrator 1 and 4 um in integrator 2), driven by `rst` and `rst_b`. A bootstrapped switch held on from power-up never charges its bootstrap capacitor, so it cannot serve as a reset short (doc/notes/reset_short.md). The shorts close only during reset, when the outputs sit near vcm, and there the lvt device alone gives about 1.4 kohm (integrator 1) and 3.4 kohm (integrator 2) at ss_cold, which is ample for a short held for 32 cycles.

@@ -140,6 +140,41 @@ The bench in the project still runs without it. The change moves the
 modulator bench, the longest of the check, by 1.4 to 1.5 times, and it has
 not had a whole CI run.
 
+## Fourth attempt, and the row
+
+The modulator bench now prints decisions_against_x2, the number of counted
+cycles in which y goes against the sign of x2 read 0.1 ns before the p1
+rise that strobes the decision, for x2 of 0.5 mV or more, and the row
+loop_decisions holds it to 0 at every corner. On the deck of the whole run
+of 476b701 it reads 0 at tt, ss_hot and ff_hot and 1 at ss_cold (cycle 16,
+x2 = -2.62 mV, y = +1), as found before.
+
+We measured the candidates again by CPU time, each on a copy of the deck
+that signoff wrote for the modulator bench (extracted integrator 1), run
+alone on one core with `time taskset -c N ngspice -b modulator.sp`: 52
+counted cycles at tt and 24 at ss_cold, which includes cycle 16.
+
+| Change in .options | tt CPU | tt iterations | tt timepoints | ss_cold CPU | ss_cold iterations | ss_cold against x2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| none | 369 to 388 s | 86,348 | 16,060 | 220 s | 58,186 | 1 |
+| `chgtol=1e-15` | 621 s | 115,803 | 28,139 | 434 s | 86,860 | 0 |
+| `method=gear` | 582 s | 117,942 | 25,400 | 418 s | 83,276 | 0 |
+
+Both cost 1.6 to 2 times the CPU time, more than the iteration counts of
+the third attempt suggested, because the time points grow faster than the
+iterations. We also tried a time-step probe: a behavioural source that
+copies v(la) - v(lb) onto a 100 fF capacitor of its own, so that the step
+control would see the regeneration at a charge far above chgtol without
+touching the circuit. It cost nothing (321 s and 83,495 iterations at tt,
+193 s at ss_cold) and the ss_cold run decided cycle 16 right, but the steps
+across the regeneration did not shorten (median 96 ps, longest 145 ps, over
+90 ps in most decisions at tt), and a small deck showed that ngspice does
+not limit the step on such a capacitor. The right decision at ss_cold was
+therefore chance, and the probe was not kept.
+
+No affordable setting resolves every decision, and the check does not
+yet fit two cores without one, so the row stands in signoff/pending.
+
 One reading of those runs is not explained. In most decisions of every run,
 la - lb first moves 10 mV or more the wrong way before it regenerates the
 right way, with the short steps as well, so it may be the circuit and not
