@@ -244,7 +244,10 @@ pending list.
      - Now: rows replay_x1_rms, replay_x1_max, replay_x2_rms and
        replay_x2_max of the modulator bench at every corner, bounded at the
        differences that a 3 % gain error in a1 or a2 gives, half the error
-       that costs 0.5 dB of the model's peak SNDR (doc/notes/model_replay.md).
+       that costs 0.5 dB of the model's peak SNDR (doc/notes/model_replay.md);
+       the two-core run of 211e0fd read 1.99 to 2.54 mV rms for x1 (a gain
+       error of about 1 % in the model's integrator 1, not traced) and
+       0.026 to 0.080 mV rms for x2.
        A planted slip, integrator 2 stepping from this cycle's x1, is
        applied by the unit tests to a copy of the model and read 121 mV rms
        in x2.
@@ -271,15 +274,16 @@ pending list.
        against the substrate are junctions and are printed, not bounded.
      - Now: row switch_stress of the modulator bench over the whole run from
        t = 0 at every corner, with the boosted nodes, the reverse junctions
-       and the gate to bulk of the main switches printed beside it. Later
-       (signoff/pending): the power-up at ss_cold and ff_hot breaks the
-       2.30 V limit in the first two cycles; the mend (OTA1's ctl
+       and the gate to bulk of the main switches printed beside it (the
+       two-core run of 211e0fd: 2.09 to 2.47 V, boosted nodes 3.22 to
+       3.96 V). Later (signoff/pending): the power-up at ss_cold (2.35 V)
+       and ff_hot (2.47 V) breaks the 2.30 V limit in the first two cycles; the mend (OTA1's ctl
        precharged during reset) needs a new port and layout of the drawn
        ota1.
    * - D4
-     - The check costs about 237 CPU-minutes (the table in
-       doc/notes/simulation_time.md), more than two cores can carry in
-       CI's 120 minutes.
+     - The check cost 285.8 CPU-minutes in a whole run of 476b701 (the
+       table in doc/notes/simulation_time.md), more than two cores can
+       carry in CI's 120 minutes.
      - high
      - The model's records run in Verilator (a hundredth of Icarus's time,
        the same records bit for bit), the offset samples no longer simulate
@@ -289,14 +293,18 @@ pending list.
        Co-simulated sequencer logic, device bypass and a longer step limit
        were tried and not kept.
      - Now: the CPU table of a whole run before and after, in the
-       simulation-time note. Later (signoff/pending): the whole run pinned
-       to two cores.
+       simulation-time note. `JOBS=2 taskset -c 0,1 bash .ci/run` on a
+       clean clone of 211e0fd took 82 min 55 s in make test and 159.9
+       CPU-minutes, 56 % of the first run, so the half aimed at was not
+       reached; part of the fall is the first run's heavier machine load.
    * - D5
      - The datasheet gave one supply power for every corner, the tt figure.
      - low
      - The datasheet and README give the modulator bench's power at every
        corner with its run; the power row stays at tt.
-     - Now: power_mw of the modulator bench at every corner.
+     - Now: power_mw of the modulator bench at every corner, 0.672 mW
+       (ss_cold) to 1.760 mW (ff_hot) in the two-core run of 211e0fd, in
+       the datasheet and README.
    * - D6
      - The modulator bench's time step does not resolve the latch's
        regeneration, so one decision in 200 at ss_cold goes against x2.
@@ -305,5 +313,5 @@ pending list.
        longest bench; a time-step probe on the latch did not shorten the
        steps. None is in the bench while the check does not fit two cores.
      - Now: row loop_decisions (at most 0 at every corner) of the modulator
-       bench. Later (signoff/pending): the row stays open until a setting
+       bench, 1 at ss_cold and 0 elsewhere in the two-core run of 211e0fd. Later (signoff/pending): the row stays open until a setting
        that resolves every decision is paid for.

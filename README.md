@@ -31,24 +31,38 @@ it simulates its extracted netlist.
 ## Results
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). Every figure below
-comes from one run, `bash .ci/run` on a clean clone of 06bf641, which ran
-`signoff run` whole on signoff/integrator1.toml and signoff/kerchop.toml at
-the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C,
-ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C). Integrator 1 is drawn: its own
-configuration passed DRC (KLayout and Magic), LVS, its noise row and its
-layout fault, and every bench that contains it simulated its extracted
-netlist. "Extracted integrator 1" in the last column means that integrator 1
-was extracted and the other blocks of the bench were schematics; "model"
-means the real-number model, whose parameters come from block runs at the
-same corner on those netlists.
+comes from one run, `JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone of
+211e0fd, pinned to two cores, which ran `signoff run` whole on
+signoff/integrator1.toml and signoff/kerchop.toml at the four corners of the
+specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C,
+ff_hot 1.98 V 125 C). Integrator 1 is drawn: its own configuration passed
+DRC (KLayout and Magic), LVS, its noise row and its layout fault, and every
+bench that contains it simulated its extracted netlist. "Extracted
+integrator 1" in the last column means that integrator 1 was extracted and
+the other blocks of the bench were schematics; "model" means the real-number
+model, whose parameters come from block runs at the same corner on those
+netlists.
 
-Both configurations ended with SIGNOFF PASS in that run. Every row of the
-specification is met at every corner, the stretch row model_dr too (86.35 to
-88.43 dB), and all four planted faults were caught. The run also printed
-three open items of the project's own from signoff/pending, so no release is
-cut yet: the junction voltages of the bootstrapped switches, for which the
-kit on this machine gives no rating, the modulator bench's time step across
-the comparator's decision, and the length of the check on two cores.
+integrator1.toml ended with SIGNOFF PASS and kerchop.toml with SIGNOFF OPEN:
+every row of the specification is met at every corner, all four planted
+faults were caught, and two rows of the project's own stand on the pending
+list, so no release is cut yet:
+
+- loop_decisions: the modulator bench's time step does not resolve the
+  comparator's latch, and one decision in 200 at ss_cold goes against x2
+  (x2 = -2.62 mV). The settings that resolve it cost 1.6 to 2 times the
+  longest bench (doc/notes/comparator_loop.md).
+- switch_stress: at power-up the CMFB plates of both OTAs start from the
+  operating point, and the first phase edges put 2.47 V across a
+  bootstrapped switch's device at ff_hot and 2.35 V at ss_cold, over the
+  kit's 2.30 V limit for the thin oxide at any time. From cycle 12 on, every
+  corner stays within it (doc/notes/clockgen_switches.md).
+
+The stretch row model_dr was not found at tt and ss_cold in this run,
+because one point of the amplitude sweep (-50 dBFS) lies 3.2 to 3.5 dB off
+the fitted line. It read 87.50 dB at ss_hot and 86.88 dB at ff_hot. The
+model's noise sequence moved by one draw in this commit (doc/notes/model.md),
+and with the earlier sequence it read 86.35 to 88.43 dB at every corner.
 
 | Row | Limit | Worst | At | Status | From |
 |---|---|---|---|---|---|
@@ -64,11 +78,11 @@ the comparator's decision, and the length of the check on two cores.
 | Transistors: OTA 1 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 89.344 deg | ff_hot | met | schematic |
 | Transistors: OTA 2 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 87.101 deg | tt | met | schematic |
 | Transistors: bias current after a supply ramp from 0 V over its intended operating point | at least 0.9, at most 1.1 | 0.99998 | tt | met | schematic |
-| Transistors, chopping at fs/2, 20 mismatch runs, no trim: input-referred offset of the chopped integrator 1 over 32 cycles, worst run | at most 500 uV | 121.56 uV | ss_cold sample 3 | met | extracted integrator 1 |
+| Transistors, chopping at fs/2, 20 mismatch runs, no trim: input-referred offset of the chopped integrator 1 over 32 cycles, worst run | at most 500 uV | 121.44 uV | ss_cold sample 3 | met | extracted integrator 1 |
 | Transistors, estimate: OTA 1 input-referred thermal noise from .noise plus kT/C of the drawn sampling capacitors, 20 kHz | at most 15 uVrms | 13.383 uVrms | ff_hot | met | extracted integrator 1 |
-| Model, 65536-point Kaiser-window FFT, chopping at fs/2: peak SNDR in 20 kHz | at least 80 dB | 85 dB | ss_cold | met | model |
-| Model: dynamic range in 20 kHz | at least 86 dB | 86.35 dB | tt | met (stretch) | model |
-| Model against transistors, every corner: difference of the +1/4 FS charge-balance estimates | at most 0.2 %FS | 0.015 %FS | tt | met | model and extracted integrator 1 |
+| Model, 65536-point Kaiser-window FFT, chopping at fs/2: peak SNDR in 20 kHz | at least 80 dB | 84.41 dB | ff_hot | met | model |
+| Model: dynamic range in 20 kHz | at least 86 dB | not found at tt and ss_cold; 86.88 dB | ff_hot | not measured at two corners (stretch) | model |
+| Model against transistors, every corner: difference of the +1/4 FS charge-balance estimates | at most 0.2 %FS | 0.0141 %FS | tt | met | model and extracted integrator 1 |
 | Logic: failed checks of the self-checking sequencer bench against its reference model | at most 0 | 0 | tt | met | RTL and gates |
 | Logic: outputs that are unknown after reset, in Icarus | at most 0 | 0 | tt | met | RTL and gates |
 | Logic, routed: worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 95.671 ns | tt | met | routed sequencer |
@@ -81,6 +95,12 @@ the comparator's decision, and the length of the check on two cores.
 | Transistors, whole modulator: largest distance of the x1 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 32.37 mV | ff_hot | met | extracted integrator 1 |
 | Transistors, whole modulator: largest distance of the x2 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 31.69 mV | ff_hot | met | extracted integrator 1 |
 | Transistors, whole modulator: x1 left by the reset at the first counted cycle | at most 5 mV | 2.688 mV | ss_hot | met | extracted integrator 1 |
+| Transistors, whole modulator: counted cycles in which y goes against the sign of x2 read just before the strobe, for x2 of 0.5 mV or more | at most 0 | 1 | ss_cold | missed (pending) | extracted integrator 1 |
+| Model against transistors, every counted cycle: rms difference of x1 after one step of the model from the circuit's state and bit | at most 7 mV | 2.5421 mV | ff_hot | met | model and extracted integrator 1 |
+| Model against transistors, every counted cycle: largest difference of x1 after one step of the model from the circuit's state and bit | at most 9 mV | 3.294 mV | ff_hot | met | model and extracted integrator 1 |
+| Model against transistors, every counted cycle: rms difference of x2 after one step of the model from the circuit's state and bit | at most 3 mV | 0.0797 mV | ff_hot | met | model and extracted integrator 1 |
+| Model against transistors, every counted cycle: largest difference of x2 after one step of the model from the circuit's state and bit | at most 6.5 mV | 0.101 mV | ff_hot | met | model and extracted integrator 1 |
+| Transistors, whole modulator from t = 0: largest abs(VGS), abs(VGD) or abs(VDS) of any device of a bootstrapped switch | at most 2.3 V | 2.4685 V | ff_hot | missed (pending) | extracted integrator 1 |
 | Transistors: wrong comparator decisions for inputs down to 1 mV | at most 0 | 0 | tt | met | schematic |
 | Transistors: wrong decisions down to 0.1 mV of the comparator under the loop's strobe, bias, supply and input conditions | at most 0 | 0 | tt | met | schematic |
 | Transistors: strobe to settled y | at most 20 ns | 2.2 ns | ss_hot | met | schematic |
@@ -97,22 +117,33 @@ mismatch rows run fixed-seed samples (8 for the clock generator and the bias,
 fault_ota1 (a transposed sink width, by the ota1 common-mode row),
 fault_layout_array (the n-side Cs1 bottom plates drawn on bp_p, by LVS),
 fault_model_sndr (integrator 2's Cs2 given four units, by the model's SNDR)
-and fault_rate_decode (a wrong fs/8 count, by the sequencer bench).
+and fault_rate_decode (a wrong fs/8 count, by the sequencer bench). The unit
+tests apply a planted slip of their own to a copy of the model (integrator 2
+stepping from this cycle's x1), and the replay rows catch it.
+
+The modulator bench's supply power, from the same run, at each corner:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Supply power (mW) | 1.0656 | 0.6717 | 1.0202 | 1.7603 |
+
+The power row judges tt alone, as the specification states it.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis: OTA 1's thermal noise from .noise in its phi2 network, taken across
 Ci1 and integrated to ten times the loop crossover, divided by OSR, plus
 4kT/(OSR Cs1) with Cs1 the drawn sampling capacitors at the corner.
 
-The CI run took 70 min 18 s of wall time with 8 jobs (doc/notes/simulation_time.md).
-With 2 jobs the check does not fit CI's 120 minutes; that stands in
-signoff/pending.
+The run took 82 min 55 s in `make test` on two cores, within the 100
+minutes that a two-core machine allows, and 159.9 CPU-minutes in all
+(doc/notes/simulation_time.md has the CPU time of every bench).
 
 ## Use
 
 ```
 make typical   # the whole modulator at the typical corner, prints the charge-balance estimate
 make test      # what CI runs: build, signoff run on every configuration, pending list, unit tests
+make release   # build, signoff run --release on every configuration, unit tests
 ```
 
 `make sndr-rates` runs the model's amplitude sweep at every chopper rate and
@@ -130,6 +161,7 @@ The project needs these tools on the path: `signoff` (the sign-off command of
 this machine; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN
 means every failure is on the pending list), ngspice, Yosys with read_slang,
 Magic, tclsh with tcllib, GNU make, Icarus Verilog (iverilog and vvp),
+Verilator with g++ (the model's records),
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (for the sequencer's
 flow), and the sky130A PDK under `$PDK_ROOT`. The layout picture also needs
 the klayout Python module of `$PYTHON_EXE`, and the model curves gnuplot

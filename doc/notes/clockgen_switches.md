@@ -54,16 +54,16 @@ XM8 now carries at most 1.32 V from drain to source and XM11 at most 1.66 V (pai
 
 The SkyWater SKY130 PDK documentation gives, in its device details for the 1.8V NMOS FET, the 1.8V low-VT NMOS FET and the 1.8V PMOS FET, the "Operating Voltages where SPICE models are valid": VDS and VGS from 0 to 1.95 V (PMOS 0 to -1.95 V) and VBS from +0.3 to -1.95 V (PMOS -0.1 to +1.95 V). These are the ranges over which the models were fitted, not breakdown or lifetime ratings, and the kit on this machine (sky130A under $PDK_ROOT) holds no other limit. The only gate-oxide time limits in the kit are the disabled SOA checks in the model card of the thin-oxide varactor (cap_var_lvt), whose oxide (4.26 nm) matches that of nfet_01v8 (4.15 nm). They flag more than 2.071 V for over 100 ns, more than 2.161 V for over 20 ns and more than 2.301 V at any time.
 
-The bound we hold every 1.8 V device of a bootstrapped switch to:
+The bounds we hold every 1.8 V device of a bootstrapped switch to:
 
 | Quantity | Bound |
 |---|---|
-| abs(VGS), abs(VGD), abs(VDS), any level lasting longer than a clock edge | 1.98 V |
-| the same, at a clock edge, for less than 1 ns | 2.16 V |
-| source or drain to bulk, reverse | no bound of 1.95 V, figure listed |
-| gate to bulk of a conducting main switch, gate node and top plate against the substrate | no oxide bound, figures listed |
+| abs(VGS), abs(VGD), abs(VDS) at any time, the whole run from t = 0 | 2.30 V, the row switch_stress of the modulator bench |
+| the same, for levels held longer than a clock edge | 1.98 V, read from the waveforms, no row |
+| source or drain to bulk, reverse | no bound of 1.95 V, figure printed |
+| gate to bulk of a conducting main switch, gate node and top plate against the substrate | no oxide bound, figures printed |
 
-The specification's own supply reaches 1.98 V at ff_hot, so every static gate of the chip, the standard cells included, already carries 1.98 V across its oxide and channel there, 30 mV over the model range. A bootstrapped switch must not stress a device more than an inverter on the same supply does, so 1.98 V is the bound for held levels. At every edge the clock phases themselves overshoot (p1_b and p2_b reach 2.11 V and p1 and p2 dip to -0.09 V at ff_hot, for up to 0.8 ns), and every device they drive sees that. We accept such edge excursions up to 2.16 V. The varactor's card flags that level only after 20 ns, and 2.071 V only after 100 ns, while an edge lasts under 1 ns.
+The specification's own supply reaches 1.98 V at ff_hot, so every static gate of the chip, the standard cells included, already carries 1.98 V across its oxide and channel there, 30 mV over the model range. A bootstrapped switch must not stress a device more than an inverter on the same supply does, so 1.98 V is the bound for held levels. At every edge the clock phases themselves overshoot (p1_b and p2_b reach 2.11 V and p1 and p2 dip to -0.09 V at ff_hot, for up to 0.8 ns), and every device they drive sees that. For such short excursions we take the varactor card's limit at any time, 2.30 V, for the same thin oxide. The card flags 2.161 V only after 20 ns and 2.071 V only after 100 ns, while an edge lasts under 1 ns. The row reads the trapezoidal run of the bench, whose point-to-point alternation after fast edges can add up to about 0.2 V to a peak (below), so its figure errs high.
 
 While the main switch XMS conducts, its channel is inverted and sits between v(in) and v(out), so the oxide carries only VGS and VGD, about vdd. The rest of its gate-to-bulk voltage, up to v(in), drops across the depletion layer between the channel and the p-well. This holds whenever the gate is boosted, because the gate then sits about vdd above in, far above the threshold. The gate node is also the drain of XM8 (n+ in the p-well), the top plate is the n-well of XM1 and XM3, and `stack` floats while the switch is on. These are reverse-biased junctions to v(in)+vdd and above, outside the VBS range of the models. The kit models the same n+ to p-well junction as the 5.5 V diode sky130_fd_pr__diode_pw2nd_05v5, with a breakdown of 11.7 V. Every bootstrapped switch has these junctions, so their figures are listed and not bounded.
 
@@ -90,7 +90,7 @@ From cycle 12 on, the switches stay within the bound at every corner. At ff_hot 
 
 ### Power-up
 
-The operating point leaves the floating nodes of both CMFB networks at arbitrary levels, and x1 and x2 start at the rail. At ff_hot the x1 common mode sits at 1.95 V against a vcm of 0.99 V for 11 cycles (doc/notes/modulator_startup.md). The power-up at ff_hot breaks the bound, and at tt the first edges give 2.19 V:
+The operating point leaves the floating nodes of both CMFB networks at arbitrary levels, and x1 and x2 start at the rail. At ff_hot the x1 common mode sits at 1.95 V against a vcm of 0.99 V for 11 cycles (doc/notes/modulator_startup.md). The power-up at ff_hot and at ss_cold breaks the 2.30 V bound, and at tt the first edges give 2.19 V:
 
 - At the first p1 edge (cycle 0.02) the Cr plate refp of ota1's output switches is kicked to 2.42 V while the switch is off, so its XMS carries 2.48 V from gate to drain. ota2's output switches see 2.46 V at the same edge.
 - While ctl is still far from its level (cycles 0.25 to 12), refp rises up to 0.4 V over vdd for 0.38 ns at p1 edges, and XMS of ota1's output switches carries 2.35 V from gate to drain. After cycle 12 refp never exceeds vdd. The likely cause is the step of refbp from ctl to vbias at p1, which is the ctl error (0.83 V at the start), but refbp was not saved in these runs.

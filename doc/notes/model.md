@@ -26,6 +26,19 @@ rtl/chopper_seq.sv itself. Per cycle:
   that would move it further is lost.
 - The comparator decides on x2 plus its offset at the next rising edge.
 
+The records run in Verilator (records::compile). A 69632-cycle sine record
+with both OTA tables took 0.2 s of CPU there against 20 s in Icarus, and
+the two gave the same record bit for bit once the record bench started its
+clk at 0 in the declaration. Before that, Icarus saw the clk's first
+assignment as a falling edge from X at time 0, ran one extra transfer in
+reset and drew one extra noise sample, so its noise sequence ran one draw
+ahead of Verilator's. The records, and the figures that the model prints,
+therefore moved by one noise realisation in 211e0fd. The model's table
+search now starts from the segment that the same integrator found in the
+last cycle and walks to the one that a bisection finds, which left the
+Icarus records unchanged bit for bit and cut their time by 28 %. The
+replay bench and the sequencer benches stay in Icarus.
+
 The flicker noise is a bank of nine first-order sections 2.5 octaves apart
 from 1 Hz, whose sum follows density^2 x corner / f within about 0.6 dB from
 300 Hz to fs/2 (a 1M-cycle record, run once while writing the model).
@@ -46,7 +59,8 @@ gives it: the extracted integrator 1 and the other blocks' schematics.
 | settle2 | the same with OTA2's unity-gain frequency into its transfer load times the feedback factor of Ci2 |
 | noise_v | the noise estimate (OTA1's thermal noise to ten times the crossover plus kT/C of the drawn Cs1), times sqrt(OSR) for one sample |
 | thermal_density, flicker_corner_hz | OTA1's input-referred thermal density at 100 Hz and the frequency where its flicker density meets it, from the same .noise run |
-| offset1_v, residual_offset_v | the offset bench's deck on one fixed-seed mismatch draw (seed 3853): the drift with chop held, and over the chopped cycles |
+| offset1_v | OTA1's own input offset on one fixed-seed mismatch draw (seed 3853), from the operating point of ota1_core in unity-gain feedback in one chopper state, with the ideal CMFB servo |
+| residual_offset_v | the offset bench's deck on the same draw, run over 16 chopped cycles after the reset in place of the bench's 32: the drift over them |
 | comparator_offset_v | the mean of the two trip points of the comparator on an input ramped up and down in 1 mV steps, one draw (seed 6007) |
 
 ## Spectra and SNDR at every chopper rate

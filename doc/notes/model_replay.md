@@ -72,7 +72,8 @@ free-running replay therefore drifts on small systematic errors, such as
 the gain error of integrator 1 found below, which does not reach the SNDR.
 Compared one step at a time, the same runs stay within a tenth of a
 millivolt on x2. Both forms over the 200 counted cycles of the
-modulator bench (+1/4 FS DC) of the check run in /work/runs/before, in mV:
+modulator bench (+1/4 FS DC), read from the waveforms of a whole check run
+of 476b701 (`bash .ci/run` on a clean clone, with JOBS=4), in mV:
 
 | Corner | step x1 rms | step x1 max | step x2 rms | step x2 max | free x1 rms | free x1 max | free x2 rms | free x2 max |
 |---|---|---|---|---|---|---|---|---|
@@ -149,8 +150,10 @@ little on the corner:
 | replay_step_x2_rms_mv | 3.0 mV |
 | replay_step_x2_max_mv | 6.5 mV |
 
-The bounds live in replay::bounds. The measured x1 figures use about a third
-of theirs, and the x2 figures at most 3 %.
+The rows replay_x1_rms, replay_x1_max, replay_x2_rms and replay_x2_max of
+signoff/kerchop.toml hold these bounds, and replay::bounds holds the same
+values for the unit tests of the planted slip. The measured x1 figures use
+about a third of theirs, and the x2 figures at most 3 %.
 
 ## Planted slip
 tests/faults/model_int2_slip.patch makes integrator 2 step from the new x1
@@ -164,29 +167,11 @@ both forms. On the four circuit records the slip reads 120.8 to 121.2 mV
 rms and 156.0 to 156.1 mV largest in step x2.
 
 ## How the figures were made
-Scratch Tcl under build/helper_replay, outside the tree, on copies of the
-check run's modulator folders (modulator.dat, command.log, both
-transfer_table.txt):
-
-- caps.tcl runs characterise::capacitors at each corner with seed "" and
-  with the fixed draw, on copies of the run's header.spice and cells.spice.
-- circuit.tcl reads each modulator.dat as scripts/modulator_post.tcl does
-  (measure::cycle_times, x1 and x2 by measure::differential at the reads,
-  bits from y), writes it with replay::write_record, and runs
-  replay::check with replay::nominal of the printed model parameters and
-  the nominal capacitor run.
-- perturbed.tcl replays each circuit record with a1 or a2 scaled and
-  compares the two model records with replay::compare.
-- sensitivity.tcl runs records::sweep at the listed amplitudes with a1 or a2
-  scaled.
-- slip_circuit.tcl replays the circuit records on the patched copy.
-
+The figures above were made by scratch Tcl that is not kept, from the
+modulator waveforms of that run and the model parameters it printed: the
+same procedures of model/replay.tcl, characterise::capacitors with seed ""
+at each corner, replays with a1 or a2 scaled, and records::sweep at the
+listed amplitudes with a1 or a2 scaled. Every run was pinned to one core.
 The printed offsets are magnitudes, so the SNDR runs used them unsigned.
-Every run was pinned to one core, for example:
-
-```
-taskset -c 2 tclsh build/helper_replay/circuit.tcl tt ss_cold ss_hot ff_hot
-taskset -c 2 tclsh build/helper_replay/perturbed.tcl tt build/helper_replay/corners/tt/circuit.txt a2 1.03 0.97
-taskset -c 2 tclsh build/helper_replay/sensitivity.tcl tt "-6 -5 -4 -3 -2" a2 1.06
-taskset -c 2 tclsh tests/replay_cases.tcl
-```
+The modulator bench now prints the step and free figures itself at every
+corner.

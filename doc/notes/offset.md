@@ -197,3 +197,13 @@ at tt without mismatch, and the pattern and its inverse agree within
 with the DAC pattern inverted). Those are the runs that the design review's
 second case asks for, made on the extracted integrator 1, at tt and without
 mismatch. A run of the inverted pattern with mismatch has not been made.
+
+## Chop-held cycles removed
+The bench ran 16 more cycles with chop held after the 32 chopped ones, and
+only the model's characterisation read them, for OTA1's own offset. The
+bench now stops after the chopped cycles (48.75 periods in place of 64.75),
+which cuts each of the 20 samples by a quarter, and the offset row reads
+the same 32 cycles as before. The characterisation takes OTA1's own offset
+from an operating point of ota1_core in unity-gain feedback on the same
+mismatch draw, which costs about a second, and runs the bench's deck over
+16 chopped cycles for the residual offset.

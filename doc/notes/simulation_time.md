@@ -140,3 +140,117 @@ the CI run of b72b892, where two modulator runs of another experiment shared
 the eight cores with CI's own jobs (load average near 15). Every comparator
 row then reads as not measured. The bench's `minutes` is now 15, so that a
 loaded CI machine does not turn a slow run into a failed check.
+
+## CPU time of the whole check
+CPU time is counted in user seconds from the shell's `times` around each
+tool run: a wrapper ahead of ngspice, vvp, magic, netgen, klayout,
+openroad, yosys and iverilog on the PATH logged each run's folder and its
+children's user time, outside the project. Wall seconds, and ngspice's
+own elapsed and analysis times, are not used, because runs shared the
+machine. The run was `bash .ci/run` on a clean clone of 476b701, with
+JOBS=4, pinned to four cores (`taskset -c 4-7`), while single decks ran on
+the other cores. It took 5269 s in `make test`, SIGNOFF PASS on both
+configurations, 236 passed, 0 failed, and the shell counted 285.8
+CPU-minutes (user and system) for the whole of .ci/run.
+
+| Bench runs | Runs | CPU |
+| --- | --- | --- |
+| modulator, transistor deck, one a corner | 4 | 4704 s |
+| sndr and its fault, model records in Icarus | 160 | 3693 s |
+| offset, mismatch samples at ss_cold | 20 | 3147 s |
+| modulator, block runs of the model's characterisation | 24 | 1369 s |
+| fault_model_sndr, block runs | 26 | 936 s |
+| sndr, block runs | 24 | 695 s |
+| comparator, mismatch samples | 6 | 464 s |
+| comparator | 4 | 315 s |
+| fault_ota1 (ota1 at four corners) | 4 | 168 s |
+| ota1, mismatch samples | 5 | 163 s |
+| clockgen, mismatch samples | 8 | 146 s |
+| ota1 | 4 | 144 s |
+| ota2, mismatch samples | 5 | 124 s |
+| ota2 | 4 | 114 s |
+| clockgen | 4 | 85 s |
+| noise, both configurations | 7 | 82 s |
+| integrator 1 and its fault: DRC, extraction and LVS in klayout, magic and netgen | 48 | 67 s |
+| bias and its samples, sequencer benches and fault, modulator records, synthesis, flow (top level) | 57 | 30 s |
+| all logged runs | | 16446 s (274.1 min) |
+
+The four modulator runs read 1140 to 1204 s each and the offset samples
+132 to 213 s. Each characterisation spent 248 to 258 s (modulator) and 99
+to 123 s (sndr) in the offset deck, whose 64 cycles were its longest run,
+the rest in the OTA transfers (23 to 64 s), the noise deck (3 to 65 s),
+the comparator trip points (17 to 22 s) and the capacitor ratios. A model
+record of 69,632 cycles took 25 to 28 s in Icarus, and every sndr run and
+the sndr fault's reruns needed 20 of them. What the logged runs leave out
+(11.7 CPU-minutes) is Tcl itself: the spectra, the post scripts, the unit
+tests and the OpenROAD flow, whose openroad calls the wrapper did not see.
+
+### Changes tried
+Each change was measured on a copy of the modulator deck that signoff wrote
+at tt on the extracted integrator 1, cut to 52 counted cycles and run alone
+on one core. The present deck took 369 to 388 s, 86,348 iterations and
+16,060 timepoints.
+
+| Change | CPU | Iterations | Timepoints | x1 | Kept |
+| --- | --- | --- | --- | --- | --- |
+| sequencer as co-simulated gate logic (doc/notes/sequencer_cosim.md) | 320 s | 151,868 | 39,708 | within 0.022 mV from cycle 4, bit 0 a tie | no, 13 % |
+| `.options bypass=1` | 392 s | 85,956 | 16,114 | | no, no saving |
+| step limit 10 ns in place of 5 ns | 429 s | 82,732 | 14,986 | not compared | no, 4 % fewer iterations |
+| `chgtol=1e-15` or gear, for the latch (comparator note) | 582 to 621 s | 115,803 to 117,942 | 25,400 to 28,139 | | no, 1.6 times |
+
+The changes kept take CPU from the other benches:
+
+- The model's records run in Verilator: 0.2 s a record against 20 s in
+  Icarus (tt tables), with the same record bit for bit (model note). The
+  compile costs about 12 s once a bench.
+- The model's table search starts from its last segment (28 % off a record
+  in Icarus, records unchanged).
+- The offset samples stop after the 32 chopped cycles: a quarter off each.
+  Cutting their reset from 16 to 8 cycles was tried on four samples at
+  ss_cold and moved the worst offset from 121 to 202 uV, because the
+  common-mode loops had not settled, so the reset stays.
+- The characterisation runs the offset deck over 16 chopped cycles and
+  takes OTA1's own offset from an operating point (offset note), which
+  halves its longest run.
+
+### The whole check on two cores
+`JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone of 211e0fd, with an
+empty HOME and a copy of the shared folder beside it, the same wrapper on
+the PATH, and nothing else on cores 0 and 1, took 4975 s (82 min 55 s) in
+`make test`, within the 100 minutes that a machine with two cores allows.
+integrator1.toml ended SIGNOFF PASS and kerchop.toml SIGNOFF OPEN (40 of
+42 spec items, the two open ones on the pending list; faults 3 of 3), and
+the unit tests gave 336 passed, 0 failed. The shell counted 159.9
+CPU-minutes for the whole of .ci/run.
+
+| Bench runs | Runs | CPU |
+| --- | --- | --- |
+| modulator, transistor deck, one a corner | 4 | 3408 s |
+| offset, mismatch samples at ss_cold | 20 | 1826 s |
+| modulator, block runs of the model's characterisation | 32 | 644 s |
+| fault_model_sndr, block runs | 30 | 571 s |
+| comparator, mismatch samples | 6 | 459 s |
+| sndr, block runs | 28 | 433 s |
+| comparator | 4 | 251 s |
+| ota1 and its samples, fault_ota1 | 13 | 439 s |
+| ota2 and its samples | 9 | 218 s |
+| clockgen and its samples | 12 | 204 s |
+| noise, both configurations | 7 | 83 s |
+| integrator 1, bias, sequencer and the rest | | 79 s |
+| all logged runs | | 8615 s (143.6 min) |
+
+The model's records and their Verilator builds are not in the logged runs
+(the wrapper did not cover them); the shell's total includes them.
+
+Measured the same way, the whole check fell from 285.8 to 159.9
+CPU-minutes, 56 % of the run of 476b701, so the half that we aimed at was
+not reached. Part of the fall is not ours: the modulator decks are
+unchanged and took the same iterations (236,227 at tt), yet read 852 s
+each here against 1140 to 1204 s on the four loaded cores of the first run,
+so the first run's CPU seconds ran about a third high. The changes saved
+the model's records (61.5 CPU-minutes in Icarus, a few minutes now), a
+quarter of every offset sample and about half of each characterisation.
+The four modulator runs, 57 CPU-minutes, are now more than a third of the
+check, and the sequencer's transistors cost about half of each (a
+52-cycle copy took 308.7 s of CPU with them and 149.3 s with chop and
+int_reset from bench sources, design review D4).
