@@ -136,7 +136,8 @@ Ci1 and integrated to ten times the loop crossover, divided by OSR, plus
 
 The run took 82 min 55 s in `make test` on two cores, within the 100
 minutes that a two-core machine allows, and 159.9 CPU-minutes in all
-(doc/notes/simulation_time.md has the CPU time of every bench).
+(doc/notes/simulation_time.md has the CPU time of every bench). The same
+check of 0d76253 on eight cores took 30 min 34 s, with the same verdicts.
 
 ## Use
 
@@ -187,11 +188,11 @@ the klayout Python module of `$PYTHON_EXE`, and the model curves gnuplot
 | spice/ | one subcircuit a block, and the top level kerchop |
 | layout/ | Magic Tcl that draws integrator 1 (ota1, bootswitch, capacitor array, top cell) and its picture |
 | rtl/ | chopper_seq.sv |
-| model/ | the real-number model and its record bench, the block characterisation, the spectrum code, the SNDR bench, and the sequencer's self-checking bench and reset test |
+| model/ | the real-number model and its record bench, its replay bench and comparison against the transistor run, the block characterisation, the spectrum code, the SNDR bench, and the sequencer's self-checking bench and reset test |
 | flow/ | Yosys synthesis script of the sequencer, and its OpenROAD flow (configuration, SDC, hooks and the script that runs it) |
 | benches/ | ngspice decks |
-| scripts/ | Tcl: netlist conversion, measurements, the modulator, noise and plot scripts, switch sweep |
+| scripts/ | Tcl: netlist conversion, measurements, the modulator, noise and plot scripts, the bootstrapped switches' stress over the modulator run, switch sweep |
 | signoff/ | configurations (kerchop, and integrator1 for the drawn block), locked limits, pending list |
 | sweeps/ | configurations outside CI: the crossed corners, and the long sine and chopper-rate runs |
-| tests/ | tests of the measurement and model scripts, cases/ with report texts they read, and faults/ with the planted faults |
+| tests/ | tests of the measurement and model scripts, cases/ with report texts they read, and faults/ with the planted faults and the model slip that the unit tests apply |
 | doc/ | datasheet, design review table, design notes, layout picture and model curves |

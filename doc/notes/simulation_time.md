@@ -254,3 +254,9 @@ The four modulator runs, 57 CPU-minutes, are now more than a third of the
 check, and the sequencer's transistors cost about half of each (a
 52-cycle copy took 308.7 s of CPU with them and 149.3 s with chop and
 int_reset from bench sources, design review D4).
+
+The same check on eight cores, `bash .ci/run` on a clean clone of 0d76253
+(211e0fd with the docs and the pending list of its run), took 1834 s
+(30 min 34 s) in `make test` with the same verdicts, 336 passed, 0 failed,
+and 195.6 CPU-minutes. With eight jobs on eight cores each run's CPU
+seconds read about a fifth higher than on two, for the same work.
