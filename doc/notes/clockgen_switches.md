@@ -73,7 +73,7 @@ The switch bench of `make ron-sweep` stays within the bound. At ff_hot a few of 
 
 `scripts/switch_stress.tcl` finds every bootstrapped switch in the netlists that the modulator bench simulates and saves the four terminals of each of its 12 MOSFETs. Schematic instances are found as instances of `bootswitch`. In the extracted integrator 1 the devices carry no names, so the schematic of integrator 1 names the instances, and a device belongs to an instance when one of its terminals is one of that instance's internal nets (xsin_p_gate, xota_xcmfb_xsw_op_top and so on). The script fails when an instance has no devices or a count other than that of the cell. There are 14 switches: Xsin_p, Xsin_n and the four CMFB switches of ota1 in the extracted integrator 1, and Xsx_p, Xsx_n, Xsx_short, Xsd_short and the four CMFB switches of ota2 in integrator 2.
 
-We ran the modulator decks of the last whole check at four corners, shortened to the 32 reset cycles and 12 counted cycles (tstop = tclk + 46.75 periods), from t = 0, pinned to one core. The bench integrates with trapezoidal steps, which alternate from point to point after fast edges and add up to about 0.2 V to the peaks. At ff_hot we therefore also ran the same deck with `method=gear`, which we take as the reference. Cycle numbers count clk periods from the first edge, and counted cycles begin at cycle 34.
+We ran the modulator decks that signoff wrote in the whole check of 476b701 at four corners, shortened to the 32 reset cycles and 12 counted cycles (tstop = tclk + 46.75 periods), from t = 0, pinned to one core. The bench integrates with trapezoidal steps, which alternate from point to point after fast edges and add up to about 0.2 V to the peaks. At ff_hot we therefore also ran the same deck with `method=gear`, which we take as the reference. Cycle numbers count clk periods from the first edge, and counted cycles begin at cycle 34.
 
 | Figure (worst device, cycle) | tt | ss_cold | ss_hot | ff_hot, trap | ff_hot, gear |
 |---|---|---|---|---|---|
