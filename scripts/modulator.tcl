@@ -107,8 +107,7 @@ proc main {} {
     # The row takes the largest of |VGS|, |VGD| and |VDS| over the whole run.
     # Where and when each worst falls goes to the log.
     set stress_table [measure::read_table [file join $deck_dir switch_stress.dat]]
-    set worst [stress::figures $stress_table $switches]
-    set counted [stress::figures $stress_table $switches [expr {[dict get $transistors release_us] * 1e-6}]]
+    lassign [stress::windows $stress_table $switches [list 0.0 [expr {[dict get $transistors release_us] * 1e-6}]]] worst counted
     puts [stress::figures_text $worst]
     puts stderr [join [lsearch -all -inline -regexp [split [stress::report $worst] \n] {^\s}] \n]
     puts [format "switch_stress_v = %.4f" [stress::terminal_worst $worst]]

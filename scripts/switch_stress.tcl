@@ -311,19 +311,32 @@ proc stress::peak {values} {
 # boosted net against the substrate, and largest gate-to-bulk voltage of each
 # main switch while it conducts, each with where and when, from time start on.
 proc stress::figures {table switches {start 0.0}} {
+    return [lindex [windows $table $switches [list $start]] 0]
+}
+
+# The same figures from each of several start times, one dict each. The
+# differences are formed once and only their peaks are taken per window.
+proc stress::windows {table switches starts} {
     variable conduct_v
     if {![dict exists $table time]} { error "no time column in the table" }
     set time [dict get $table time]
-    set first 0
-    while {$first < [llength $time] && [lindex $time $first] < $start} { incr first }
-    set time [lrange $time $first end]
-    if {[llength $time] < 2} { error "the table has fewer than two rows from $start s" }
+    set firsts {}
+    foreach start $starts {
+        set first 0
+        while {$first < [llength $time] && [lindex $time $first] < $start} { incr first }
+        if {[llength $time] - $first < 2} { error "the table has fewer than two rows from $start s" }
+        lappend firsts $first
+    }
     set cache [dict create]
-    foreach node [nodes $switches] { dict set cache $node [lrange [trace $table $node] $first end] }
-    dict set cache 0 [lrange [trace $table 0] $first end]
+    foreach node [nodes $switches] { dict set cache $node [trace $table $node] }
+    dict set cache 0 [trace $table 0]
 
-    set worst [dict create]
-    foreach kind {vgs vgd vds junction boost gate_bulk} { dict set worst $kind [dict create value -1e300] }
+    set worsts {}
+    foreach first $firsts {
+        set worst [dict create]
+        foreach kind {vgs vgd vds junction boost gate_bulk} { dict set worst $kind [dict create value -1e300] }
+        lappend worsts $worst
+    }
     foreach switch $switches {
         set path [dict get $switch switch]
         foreach device [dict get $switch devices] {
@@ -349,22 +362,33 @@ proc stress::figures {table switches {start 0.0}} {
                 dict set pairs gate_bulk $conducting
             }
             dict for {kind values} $pairs {
-                lassign [peak $values] value index
-                if {$value > [dict get $worst $kind value]} {
-                    dict set worst $kind [dict create value $value device $name switch $path \
-                        time [lindex $time $index] terminals [list $d $g $s $b]]
+                set window 0
+                foreach first $firsts {
+                    lassign [peak [lrange $values $first end]] value index
+                    if {$value > [dict get [lindex $worsts $window] $kind value]} {
+                        lset worsts $window [dict replace [lindex $worsts $window] $kind [dict create value $value \
+                            device $name switch $path time [lindex $time $first+$index] terminals [list $d $g $s $b]]]
+                    }
+                    incr window
                 }
             }
         }
         foreach node [dict get $switch boosted] {
-            lassign [peak [dict get $cache $node]] value index
-            if {$value > [dict get $worst boost value]} {
-                dict set worst boost [dict create value $value node $node switch $path time [lindex $time $index]]
+            set window 0
+            foreach first $firsts {
+                lassign [peak [lrange [dict get $cache $node] $first end]] value index
+                if {$value > [dict get [lindex $worsts $window] boost value]} {
+                    lset worsts $window [dict replace [lindex $worsts $window] boost [dict create value $value \
+                        node $node switch $path time [lindex $time $first+$index]]]
+                }
+                incr window
             }
         }
     }
-    if {[dict get $worst gate_bulk value] == -1e300} { error "no main switch conducts in the table" }
-    return $worst
+    foreach worst $worsts {
+        if {[dict get $worst gate_bulk value] == -1e300} { error "no main switch conducts in the table" }
+    }
+    return $worsts
 }
 
 # Figure lines alone, as a bench prints them.

@@ -101,6 +101,14 @@ check "stress, |VDS| from 1.5 us on" {
 } {1.780000 xdut.xblk.x2 3e-06}
 check_error "stress, one row from 3 us on" {stress::figures [measure::read_table $stress_path] $stress_switches 3e-6} \
     "the table has fewer than two rows*"
+check "stress, windows give the figures of each start alone" {
+    set table [measure::read_table $stress_path]
+    expr {[stress::windows $table $stress_switches {0.0 1.5e-6}]
+          eq [list [stress::figures $table $stress_switches] [stress::figures $table $stress_switches 1.5e-6]]}
+} 1
+check_error "stress, windows with a start past the table" {
+    stress::windows [measure::read_table $stress_path] $stress_switches {0.0 3e-6}
+} "the table has fewer than two rows from 3e-6 s"
 check "stress, peak rising" {stress::peak {1.0 3.0 2.0}} {3.0 1}
 check "stress, peak falling" {stress::peak {3.0 1.0 2.0}} {3.0 0}
 check "stress, peak, first of equal values" {stress::peak {2.0 2.0 1.0}} {2.0 0}
