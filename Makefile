@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 all: build
 
 # SEQUENCER
-build: build/seq/chopper_seq.spice build/layout/integrator1.gds
+build: build/seq/chopper_seq.spice build/layout/integrator1.gds build/extracted/integrator1_merged.spice
 
 build/seq/chopper_seq.json: rtl/chopper_seq.sv flow/synth.tcl
 	yosys -q -c flow/synth.tcl
@@ -41,7 +41,7 @@ release: build
 	  echo "signoff run --release $$config"; \
 	  signoff run --release -j $(JOBS) $$config || exit 1; \
 	done
-	$(MAKE) unit
+	$(MAKE) pending unit
 
 # MAIN JOB AT THE TYPICAL CORNER
 typical: build
@@ -62,7 +62,7 @@ CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CO
 crossings: $(CROSSED_LOGS)
 	@grep -h '^row ' $^
 
-build/crossed/%.log: build/seq/chopper_seq.spice
+build/crossed/%.log: build/seq/chopper_seq.spice build/extracted/integrator1_merged.spice
 	@mkdir -p $(@D)
 	signoff sim sweeps/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
 	  --out build/crossed/$* > $@ 2>&1 || { cat $@; exit 1; }
@@ -73,7 +73,7 @@ build/crossed/%.log: build/seq/chopper_seq.spice
 sine-headroom: build/long/modulator_sine.ss_cold.log
 	@grep -h ' = ' $<
 
-build/long/modulator_sine.ss_cold.log: build/seq/chopper_seq.spice build/layout/integrator1.gds
+build/long/modulator_sine.ss_cold.log: build/seq/chopper_seq.spice build/extracted/integrator1_merged.spice
 	@mkdir -p $(@D)
 	signoff sim sweeps/long.toml modulator_sine --corner ss_cold --samples 0 \
 	  --out build/long/modulator_sine > $@ 2>&1 || { cat $@; exit 1; }
@@ -87,7 +87,7 @@ RATE_LOGS := $(foreach corner,$(RATE_CORNERS),build/rates/sndr_rates.$(corner).l
 sndr-rates: $(RATE_LOGS)
 	@grep -H 'sndr_db\|dr_db\|peak_amplitude\|inband_noise' $^
 
-build/rates/sndr_rates.%.log: build/layout/integrator1.gds
+build/rates/sndr_rates.%.log: build/extracted/integrator1_merged.spice
 	@mkdir -p $(@D)
 	signoff sim sweeps/long.toml sndr_rates --corner $* --samples 0 \
 	  --out build/rates/$* > $@ 2>&1 || { cat $@; exit 1; }
@@ -111,6 +111,12 @@ layout: build/layout/integrator1.gds
 
 build/layout/integrator1.gds: $(filter-out layout/plot.tcl,$(wildcard layout/*.tcl))
 	$(MAGIC) layout/integrator1.tcl
+
+# The benches simulate Magic's extraction with each drawn device's fingers
+# merged. merged= lets signoff extract the layout before that file exists.
+build/extracted/integrator1_merged.spice: build/layout/integrator1.gds scripts/merge_fingers.tcl
+	signoff extract -D merged= signoff/integrator1.toml integrator1
+	tclsh scripts/merge_fingers.tcl build/extracted/integrator1.spice $@
 
 layout-png: build/layout/integrator1.gds
 	tclsh layout/plot.tcl

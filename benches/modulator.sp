@@ -11,7 +11,7 @@ kerchop modulator, +1/4 FS DC from reset, 200 counted cycles, chopping at fs/2
 * release=0.5 moves the rise of rst_n into phi2, for the second release phase
 .param release=0
 * reset, then 200 counted cycles and the phi1 that ends the last
-.param tstop={tclk+(234.75+2*release)*period}
+.param tstop={tclk+(240.75+2*release)*period}
 
 * SUPPLY AND REFERENCES
 * The references come from the bench through a small series resistance.
@@ -32,10 +32,10 @@ vinn_src inn_s 0 {vdd/2-vin/2}
 rinn inn_s inn 1k
 
 * CLOCK, RESET, RATE
-* rst_n is held low for 32 cycles, the power-up minimum, which lets OTA1's
-* CMFB settle from the operating point (its control node slews for about 11
-* cycles at ff_hot). It rises in phi1, so int_reset falls on the second clk
-* edge after it, the one that starts counted cycle 0.
+* rst_n is held low for 32 cycles, the power-up minimum. While it is low both
+* CMFB control nodes are held at their bias and the outputs at vcm. It rises
+* in phi1, and int_reset falls on the eighth clk edge after it, the one that
+* starts counted cycle 0, once the common-mode loops have settled.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
 vrst rst_s 0 pwl(0 0 {tclk+(32.3+release)*period} 0 {tclk+(32.3+release)*period+0.2n} {vdd})
@@ -47,8 +47,11 @@ xdut inp inn vrefp vrefn vcm clk rst_n rate0 rate1 dout vdd 0 kerchop
 cdout dout 0 20f
 
 * Trapezoidal integration with KLU runs about four times faster than gear at
-* reltol 1e-4, and kept x1 within 0.3 mV of it over ten cycles.
-.options method=trap reltol=1e-3 klu
+* reltol 1e-4, and kept x1 within 0.3 mV of it over ten cycles. The latch
+* nodes of the comparator hold less charge than the default chgtol, so the
+* step control would not see them regenerate and the latch could resolve
+* against its input; chgtol=1e-15 shortens the steps across each decision.
+.options method=trap reltol=1e-3 chgtol=1e-15 klu
 .tran 1n {tstop} 0 5n
 
 * The post script finds the cycles from p1, p2d and int_reset, and the input

@@ -9,7 +9,7 @@ kerchop modulator, -6 dBFS 5 kHz sine from reset, 1100 counted cycles, chopping 
 .param tclk=10n
 .param release=0
 * reset, then 1100 counted cycles and the phi1 that ends the last
-.param tstop={tclk+(1134.75+2*release)*period}
+.param tstop={tclk+(1140.75+2*release)*period}
 .param amplitude=0.5
 .param fin=5k
 
@@ -26,16 +26,16 @@ rrn vrefn_s vrefn 20
 
 * INPUT
 * -6 dBFS differential sine through 1 kohm a side, starting at the release.
-vinp_src inp_s 0 sin({vdd/2} {amplitude/2} {fin} {tclk+(33.3+release)*period})
+vinp_src inp_s 0 sin({vdd/2} {amplitude/2} {fin} {tclk+(39.3+release)*period})
 rinp inp_s inp 1k
-vinn_src inn_s 0 sin({vdd/2} {-amplitude/2} {fin} {tclk+(33.3+release)*period})
+vinn_src inn_s 0 sin({vdd/2} {-amplitude/2} {fin} {tclk+(39.3+release)*period})
 rinn inn_s inn 1k
 
 * CLOCK, RESET, RATE
-* rst_n is held low for 32 cycles, the power-up minimum, which lets OTA1's
-* CMFB settle from the operating point (its control node slews for about 11
-* cycles at ff_hot). It rises in phi1, so int_reset falls on the second clk
-* edge after it, the one that starts counted cycle 0.
+* rst_n is held low for 32 cycles, the power-up minimum. While it is low both
+* CMFB control nodes are held at their bias and the outputs at vcm. It rises
+* in phi1, and int_reset falls on the eighth clk edge after it, the one that
+* starts counted cycle 0, once the common-mode loops have settled.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
 vrst rst_s 0 pwl(0 0 {tclk+(32.3+release)*period} 0 {tclk+(32.3+release)*period+0.2n} {vdd})

@@ -27,9 +27,11 @@ rrn vrefn_s vrefn 20
 rinp vcm_s inp 1k
 rinn vcm_s inn 1k
 
-* CLOCK, RESET, CHOP, DAC PATTERN
-* int_reset is held for 16 cycles, so the common-mode loops settle from the
-* operating point, and falls just after the clk edge that starts cycle 0.
+* CLOCK, HOLD, RESET, CHOP, DAC PATTERN
+* hold is high from t = 0 and falls eight cycles before int_reset, as rst_n
+* does on the chip, so the common-mode loops run free and settle while the
+* integrators are still reset. int_reset is held for 16 cycles and falls just
+* after the clk edge that starts cycle 0.
 * chop toggles 2 ns after every clk edge from cycle 1 on, as the
 * sequencer's flip-flop does at fs/2. y follows +1 -1 -1 +1
 * from cycle 0 and changes 10 ns after the edge, after p1 has risen, as the
@@ -37,6 +39,8 @@ rinn vcm_s inn 1k
 * glitched the DAC gates.
 vclk clk_s 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_s clk 200
+vhold hold_s 0 pwl(0 {vdd} {tclk+8*period} {vdd} {tclk+8*period+0.2n} 0)
+rhold hold_s hold 200
 vrst rst_s 0 pwl(0 {vdd} {tclk+16*period+1n} {vdd} {tclk+16*period+1.2n} 0)
 rrst rst_s int_reset 200
 vchop chop_s 0 pulse(0 {vdd} {tclk+17*period+2n} 0.2n 0.2n {period-0.2n} {2*period})
@@ -50,9 +54,9 @@ xbias ib_ota1 ib_ota2 ib_cmp vcmi vdd 0 biasgen
 xclk clk y chop int_reset p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b
 + vdd 0 clockgen
 xint1 inp inn x1p x1n vrefp vrefn vcm vcmi ib_ota1 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
-+ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd 0 integrator1
++ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b hold vdd 0 integrator1
 xint2 x1p x1n x2p x2n vrefp vrefn vcm vcmi ib_ota2 p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
-+ dy dy_b dyn dyn_b rst rst_b vdd 0 integrator2
++ dy dy_b dyn dyn_b rst rst_b hold vdd 0 integrator2
 * comparator input load and bias sink
 rcmp ib_cmp vdd 100k
 

@@ -47,7 +47,7 @@ Voff off 0 0
 * ota1 is exactly ota1_core plus ota1_cmfb. They are placed apart here so
 * the common-mode loop can be opened at ctl.
 Xcore gn gp x1p x1n ctlb ibias cha cha_b chb chb_b vdd 0 ota1_core
-Xcmfb x1p x1n ctla vcm ibias p1 p1_b p2 p2_b vdd 0 ota1_cmfb
+Xcmfb x1p x1n ctla vcm ibias p1 p1_b p2 p2_b off vdd 0 ota1_cmfb
 
 * LOOP BREAKS
 * Tian injection, differential at the OTA inputs and common mode at ctl
@@ -151,7 +151,7 @@ Rc1 c1 r1 1k
 Rc1b c1b r1_b 1k
 Rc2 c2 r2 1k
 Rc2b c2b r2_b 1k
-Xtr sn_t sp_t y1p y1n vcm ibiast q1 q1_b q2 q2_b r1 r1_b r2 r2_b vddt 0 ota1
+Xtr sn_t sp_t y1p y1n vcm ibiast q1 q1_b q2 q2_b r1 r1_b r2 r2_b off vddt 0 ota1
 XCst_p tt_p bt_p sky130_fd_pr__cap_mim_m3_1 w=31.32 l=31.32
 XCst_n tt_n bt_n sky130_fd_pr__cap_mim_m3_1 w=31.32 l=31.32
 Vbt_p bts_p 0 pwl(0 {vdd/2} 4005n {vdd/2} 4005.2n {vdd/2+0.5})

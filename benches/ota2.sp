@@ -43,7 +43,7 @@ Voff off 0 0
 * ota2 is exactly ota2_core plus ota2_cmfb. They are placed apart here so
 * the common-mode loop can be opened at ctl.
 Xcore gn gp x2p x2n ctlb ibias vdd 0 ota2_core
-Xcmfb x2p x2n ctla vcm ibias p1 p1_b p2 p2_b vdd 0 ota2_cmfb
+Xcmfb x2p x2n ctla vcm ibias p1 p1_b p2 p2_b off vdd 0 ota2_cmfb
 
 * LOOP BREAKS
 * Tian injection, differential at the OTA inputs and common mode at ctl
@@ -133,7 +133,7 @@ Rk1 k1 q1 1k
 Rk1b k1b q1_b 1k
 Rk2 k2 q2 1k
 Rk2b k2b q2_b 1k
-Xtr sn_t sp_t y2p y2n vcm ibiast q1 q1_b q2 q2_b vddt 0 ota2
+Xtr sn_t sp_t y2p y2n vcm ibiast q1 q1_b q2 q2_b off vddt 0 ota2
 XCst_p tst_p vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCst_n tst_n vcm sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCdt_p tdt_p vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

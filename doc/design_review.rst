@@ -51,7 +51,8 @@ pending list.
        headroom rows and the estimate's identity fail.
      - high
      - int_reset from the sequencer ties the summing nodes to vcmi and shorts
-       the outputs while rst_n is low and for two cycles after.
+       the outputs while rst_n is low and for eight cycles after (two
+       until the common-mode hold of D3 came in).
      - Now: modulator bench runs from reset at every corner with headroom over
        the whole waveform. The reset short of x1 and x2 first never closed
        (a bootstrapped switch held on from power-up) and is now a
@@ -272,14 +273,17 @@ pending list.
        card), with held levels within the specification's 1.98 V supply.
        Gate to bulk of a conducting main switch and the boosted nodes
        against the substrate are junctions and are printed, not bounded.
+       The power-up broke the bound (2.47 V at ff_hot, 2.35 V at ss_cold),
+       so while rst_n is low both OTAs' CMFB control nodes are held at
+       their bias and the integrator outputs clamped to vcm, and int_reset
+       lasts eight cycles after rst_n, in which the common-mode loops
+       settle from the hold.
      - Now: row switch_stress of the modulator bench over the whole run from
        t = 0 at every corner, with the boosted nodes, the reverse junctions
-       and the gate to bulk of the main switches printed beside it (the
-       two-core run of 211e0fd: 2.09 to 2.47 V, boosted nodes 3.22 to
-       3.96 V). Later (signoff/pending): the power-up at ss_cold (2.35 V)
-       and ff_hot (2.47 V) breaks the 2.30 V limit in the first two cycles; the mend (OTA1's ctl
-       precharged during reset) needs a new port and layout of the drawn
-       ota1.
+       and the gate to bulk of the main switches printed beside it. The
+       modulator bench with the hold read 1.73 to 2.11 V and boosted nodes
+       up to 3.15 V (clockgen note); rows int1_cm and int2_cm hold the
+       common mode after the release.
    * - D4
      - The check cost 285.8 CPU-minutes in a whole run of 476b701 (the
        table in doc/notes/simulation_time.md), more than two cores can
@@ -309,9 +313,9 @@ pending list.
      - The modulator bench's time step does not resolve the latch's
        regeneration, so one decision in 200 at ss_cold goes against x2.
      - medium
-     - chgtol=1e-15 or gear resolve it at 1.6 to 2 times the CPU time of the
-       longest bench; a time-step probe on the latch did not shorten the
-       steps. None is in the bench while the check does not fit two cores.
+     - chgtol=1e-15 in the modulator bench, paid for by simulating the drawn
+       integrator 1 with the fingers of each device merged, which took 21 %
+       off the deck's CPU time (simulation-time note). Gear and a time-step
+       probe on the latch were tried and not kept.
      - Now: row loop_decisions (at most 0 at every corner) of the modulator
-       bench, 1 at ss_cold and 0 elsewhere in the two-core run of 211e0fd. Later (signoff/pending): the row stays open until a setting
-       that resolves every decision is paid for.
+       bench; the modulator bench with both changes read 0 at every corner.

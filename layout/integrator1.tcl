@@ -6,7 +6,7 @@ source $root/layout/cap_array.tcl
 namespace eval int1 {
     variable counts {cs 4 ci 16 cl 4}  ;# units a side
     variable ports {inp inn x1p x1n vrefp vrefn vcm vcmi ibias p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
-        dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd vss}
+        dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b hold vdd vss}
 
     # Bus tracks bottom up, wide ones for the supplies. The clocks of the
     # switches below the bus and of the OTA above it keep to the two ends.
@@ -15,8 +15,8 @@ namespace eval int1 {
     # plate.
     variable bus {vss dy dy_b dyn dyn_b rst rst_b p1d p1d_b p2d p2d_b p1 p2
         shield s_p vdd s_n shield tp_p bp_p vrefp bp_n tp_n shield
-        inp vrefn inn shield x1p vcm x1n shield vcmi ibias shield p1_b p2_b cha cha_b chb chb_b}
-    variable clocks {dy dy_b dyn dyn_b rst rst_b p1d p1d_b p1 p2 p1_b p2_b cha cha_b chb chb_b}
+        inp vrefn inn shield x1p vcm x1n shield vcmi ibias shield p1_b p2_b cha cha_b chb chb_b hold}
+    variable clocks {dy dy_b dyn dyn_b rst rst_b p1d p1d_b p1 p2 p1_b p2_b cha cha_b chb chb_b hold}
     variable wide {vss 2.0 vdd 2.0}
 
     # Switch row left to right: cell, left terminal, gate, right terminal.
@@ -27,8 +27,10 @@ namespace eval int1 {
         int1_n4  tp_p  p1    vcmi
         int1_n4  tp_p  p2    s_p
         int1_n2  s_p   rst   vcmi
+        int1_n10 x1p   hold  vcm
         int1_n10 x1p   rst   x1n
         int1_p10 x1p   rst_b x1n
+        int1_n10 vcm   hold  x1n
         int1_n2  vcmi  rst   s_n
         int1_n4  s_n   p2    tp_n
         int1_n4  vcmi  p1    tp_n
@@ -186,7 +188,7 @@ proc int1::build {} {
     set boot [bootswitch_draw]
     set ota [ota1_draw]
     set boot_pins [pins bootswitch {in out on on_b off vdd vss}]
-    set ota_pins [pins ota1 {inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss}]
+    set ota_pins [pins ota1 {inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b hold vdd vss}]
 
     load integrator1
     set array [cap_array 0 [expr {[bus_top] + 12.0}] $counts]
@@ -205,7 +207,7 @@ proc int1::build {} {
 
     # Switch row just short of the OTA's pins, close to the summing-node
     # columns so that their bus tracks stay short
-    set x0 [expr {$xo - 51.0}]
+    set x0 [expr {$xo - 59.0}]
     switch_row $x0 -4.0
 
     # Sampling switches left of the row, turned upside down so that their
@@ -223,7 +225,7 @@ proc int1::build {} {
     set ota_flipped [dict map {name position} $ota_pins {list [lindex $position 0] [expr {-[lindex $position 1]}]}]
     place ota1 $xo $yo v
     set nets {vcm vcm ibias ibias p1 p1 p1_b p1_b p2 p2 p2_b p2_b cha cha cha_b cha_b
-        chb chb chb_b chb_b vdd vdd vss vss}
+        chb chb chb_b chb_b hold hold vdd vdd vss vss}
     edge_pins $xo $yo [dict filter $ota_flipped key {*}[dict keys $nets]] $nets down
     foreach {pin net} {inp s_n inn s_p} {
         set y [expr {$yo + [lindex [dict get $ota_flipped $pin] 1]}]

@@ -44,6 +44,7 @@ set ota1_sizes {
     XMsw_bn  {type nfet_01v8_lvt w 1   l 0.15}
     XMsw_cp  {type nfet_01v8_lvt w 1   l 0.15}
     XMsw_cn  {type nfet_01v8_lvt w 1   l 0.15}
+    XMrst_c  {type nfet_01v8_lvt w 1   l 0.15}
     XCc_p    {type cap_mim_m3_1  w 8.66 l 8.66}
     XCc_n    {type cap_mim_m3_1  w 8.66 l 8.66}
     XCr_p    {type cap_mim_m3_1  w 6   l 6}
@@ -98,6 +99,7 @@ set ota1_nets {
     XMsw_bn  {gate p1    sd {refbn ibias}}
     XMsw_cp  {gate p2    sd {refbp ctl}}
     XMsw_cn  {gate p2    sd {refbn ctl}}
+    XMrst_c  {gate hold  sd {ctl ibias}}
 }
 
 # Finger instances of one device, as build entries
@@ -220,7 +222,7 @@ proc ota1_draw {} {
               [dict create ring nwell net tail devices $pair] \
               [dict create ring psub net vss devices $nmos] \
               [dict create ring nwell net vdd devices $pmos] \
-              [dict create ring psub net vss devices [ota1_all {XMsw_bp XMsw_bn XMsw_cp XMsw_cn}]]] \
+              [dict create ring psub net vss devices [ota1_all {XMsw_bp XMsw_bn XMsw_cp XMsw_cn XMrst_c}]]] \
         [list [dict create ring nwell net vdd devices [concat $mirrors [ota1_fingers XMtail]]]] \
         [list [dict create ring none net {} devices [list \
             [ota1_switch Xsw_vp {vcm refp p1 p1_b p2}] \
@@ -241,17 +243,17 @@ proc ota1_draw {} {
     # on refbp and refbn scales up the CMFB's common-mode error.
     lay::start ota1
     set options {
-        risers {p1 left p1_b left p2 left p2_b left cha left cha_b left chb left chb_b left
+        risers {p1 left p1_b left p2 left p2_b left cha left cha_b left chb left chb_b left hold left
                 vcm left ibias left refbp right refbn right vdd right ctl right vss right}
         widths {vdd 1.2 vss 1.2}
         ports {inp {track left} inn {track left} outp {track right} outn {track right}
                vcm {riser top} ibias {riser top} p1 {riser top} p1_b {riser top}
                p2 {riser top} p2_b {riser top} cha {riser top} cha_b {riser top}
-               chb {riser top} chb_b {riser top} vdd {riser top} vss {riser top}}
-        order {inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss}
+               chb {riser top} chb_b {riser top} hold {riser top} vdd {riser top} vss {riser top}}
+        order {inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b hold vdd vss}
         fenced {
             1 {vbn vss fold1 fold2 shield nref}
-            2 {cha cha_b chb chb_b p1 p2 shield vcn shield gate1 gate2 shield vcp shield fold1 fold2 vss}
+            2 {hold cha cha_b chb chb_b p1 p2 shield vcn shield gate1 gate2 shield vcp shield fold1 fold2 vss}
             3 {ibias vdd ctl vss refbp refbn shield gate1 inp inn gate2 shield fold1 srcp srcn fold2 shield
                top1 cascp cascn top2 shield outp outn shield tail}
             4 {p1 p1_b p2 p2_b vss vcm shield refp refn shield outp outn shield ctl shield refbp refbn
@@ -259,7 +261,7 @@ proc ota1_draw {} {
         }
         pairs {gate1 gate2 fold1 fold2 srcp srcn cascp cascn top1 top2 inp inn outp outn
                refp refn refbp refbn}
-        left {p1 p1_b p2 p2_b cha cha_b chb chb_b shield vcm ibias shield gate1 fold1 fold2 gate2 shield
+        left {p1 p1_b p2 p2_b cha cha_b chb chb_b hold shield vcm ibias shield gate1 fold1 fold2 gate2 shield
               top1 outp outn top2 shield}
     }
     return [lay::build ota1 $rows $options]

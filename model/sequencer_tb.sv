@@ -7,6 +7,7 @@ module sequencer_tb;
   localparam realtime SETTLE = 5.0;        // the cell models switch 1 ns after an edge
   localparam int      MAX_CYCLES = 60000;
   localparam int      CONVERT_CYCLES = 512;
+  localparam int      RESET_CYCLES = 8;     // int_reset falls on this edge after rst_n rises
   localparam real     VIN = 0.25;
   localparam real     MEAN_TOLERANCE = 0.02;
   localparam real     ESTIMATE_TOLERANCE = 0.01;
@@ -38,7 +39,7 @@ module sequencer_tb;
   endfunction
 
   // REFERENCE MODEL
-  // int_reset is high while rst_n is low and falls on the second rising edge
+  // int_reset is high while rst_n is low and falls on the eighth rising edge
   // after rst_n rises. That edge starts a straight half period. Every half
   // period lasts 2^rate cycles, with rate as the pins show it at the edge
   // that starts the half period.
@@ -65,12 +66,12 @@ module sequencer_tb;
     if (cycle <= MAX_CYCLES) rate_at_edge[cycle] = rate;
     if (rst_n) begin
       edges_released++;
-      if (edges_released == 2) begin
+      if (edges_released == RESET_CYCLES) begin
         expect_reset = 1'b0;
         half_length = 1 << rate;
         half_elapsed = 0;
         -> boundary;
-      end else if (edges_released > 2) begin
+      end else if (edges_released > RESET_CYCLES) begin
         half_elapsed++;
         if (half_elapsed == half_length) begin
           expect_chop = !expect_chop;
@@ -127,7 +128,7 @@ module sequencer_tb;
       check(!rst_n && ($realtime - last_reset_fall <= SETTLE || $realtime - last_edge <= SETTLE),
             "int_reset rose without rst_n falling");
     end else if (int_reset === 1'b0) begin
-      check($realtime - last_edge <= SETTLE && edges_released == 2,
+      check($realtime - last_edge <= SETTLE && edges_released == RESET_CYCLES,
             $sformatf("int_reset fell %0.3f ns after an edge, %0d edges after rst_n rose", $realtime - last_edge, edges_released));
       boundary_cycle = cycle;
     end else begin
@@ -203,7 +204,7 @@ module sequencer_tb;
   task automatic expect_conversion();
     int finished;
     finished = conversions;
-    for (int count = 0; count < CONVERT_CYCLES + 8 && conversions == finished; count++) @(posedge clk);
+    for (int count = 0; count < CONVERT_CYCLES + RESET_CYCLES + 8 && conversions == finished; count++) @(posedge clk);
     check(conversions == finished + 1, "no conversion finished after reset");
   endtask
 
@@ -321,14 +322,15 @@ module sequencer_tb;
     end
 
     // rst_n falls again before int_reset has fallen, and the pins change
-    // while rst_n is low and during the two cycles after it rises.
+    // while rst_n is low, during the reset cycles after it rises and just
+    // after the edge where int_reset falls.
     pulse_reset(0.3 * PERIOD, 2, 0.9 * PERIOD);
     @(posedge clk);
     #(0.5 * PERIOD) rst_n = 1'b0;
     #(0.2 * PERIOD) rate = 2'b11;
     #(PERIOD) rst_n = 1'b1;
     #(0.4 * PERIOD) rate = 2'b01;
-    #(PERIOD) rate = 2'b10;
+    #((RESET_CYCLES - 1) * PERIOD) rate = 2'b10;
     expect_conversion();
     wait_boundaries(3);
 

@@ -8,22 +8,22 @@ module chopper_seq (
 );
 
   // RESET HOLD
-  // int_reset rises with rst_n low and falls on the second clk edge after
-  // rst_n rises, so the first counted cycle starts from cleared integrators.
-  logic [1:0] hold;
+  // int_reset is set while rst_n is low and cleared on the eighth clk edge
+  // after rst_n rises, once the common-mode loops of both OTAs have settled.
+  // It drives analog switches, so it must stay a register output.
+  logic [2:0] count;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) hold <= 2'b11;
-    else        hold <= {hold[0], 1'b0};
+    if (!rst_n)                          int_reset <= 1'b1;
+    else if (int_reset && count == 3'd7) int_reset <= 1'b0;
   end
-
-  assign int_reset = hold[1];
 
   // CHOPPER
   // The half period is 2^rate cycles. rate is sampled only at a chopper
-  // boundary, so a half period is never cut short.
+  // boundary, so a half period is never cut short. count also times the
+  // reset. It runs through the reset cycles and wraps to 0 on the edge that
+  // clears int_reset, where the first half period starts.
   logic [1:0] active_rate;
-  logic [2:0] count;
   logic [2:0] last_count;
 
   always_comb begin
@@ -42,7 +42,7 @@ module chopper_seq (
       active_rate <= 2'b00;
     end else if (int_reset) begin
       chop        <= 1'b0;
-      count       <= 3'd0;
+      count       <= count + 3'd1;
       active_rate <= rate;
     end else if (count == last_count) begin
       chop        <= ~chop;

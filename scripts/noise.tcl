@@ -105,8 +105,9 @@ vchb chb 0 0
 vchbb chb_b 0 $vdd
 vrst rst 0 0
 vrstb rst_b 0 $vdd
+vhold hold 0 0
 xint1 vcm vcm x1p x1n vrefp vrefn vcm vcmi ib_ota1 p1 p1_b p1 p1_b p2 p2_b p2 p2_b
-+ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd 0 integrator1
++ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b hold vdd 0 integrator1
 
 * DC FIXTURES
 * The summing nodes, the CMFB control node and the bootstrap capacitors of

@@ -1,6 +1,6 @@
 * kerchop integrator 1: Cs1/Ci1 array, bottom-plate sampling, DAC, reset, ota1
 .subckt integrator1 inp inn x1p x1n vrefp vrefn vcm vcmi ibias p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
-+ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b vdd vss
++ dy dy_b dyn dyn_b cha cha_b chb chb_b rst rst_b hold vdd vss
 
 * INPUT SAMPLING
 * The input switches open on p1d, after the top-plate switches open on p1,
@@ -89,9 +89,14 @@ XMrst_n s_n rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 * here, below the band where a transmission gate stops at ss_cold.
 XMrst_xn x1p rst x1n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.4 kohm at 0.81 V, ss_cold
 XMrst_xp x1p rst_b x1n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the short above 1 V at tt and ff
+* While hold is high (rst_n low), ota1 holds ctl and its common-mode loop is
+* open, so the outputs are clamped to vcm and sink or source the OTA's
+* common-mode current error.
+XMrst_cp x1p hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMrst_xn, 1.4 kohm keeps x1 near vcm at ss_cold
+XMrst_cn x1n hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * OTA
 * The positive summing node drives the inverting input, so x1p follows inp.
-Xota s_n s_p x1p x1n vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss ota1
+Xota s_n s_p x1p x1n vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b hold vdd vss ota1
 
 .ends integrator1

@@ -1,6 +1,6 @@
 * kerchop integrator 2: Cs2, Cd2 and Ci2, bottom-plate sampling, DAC, reset, ota2
 .subckt integrator2 x1p x1n x2p x2n vrefp vrefn vcm vcmi ibias p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
-+ dy dy_b dyn dyn_b rst rst_b vdd vss
++ dy dy_b dyn dyn_b rst rst_b hold vdd vss
 
 * X1 SAMPLING
 * x1 covers the whole signal range, so its switches are bootstrapped. In
@@ -61,9 +61,12 @@ XMrst_n s_n rst vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 * transmission gate, as in integrator 1
 XMrst_xn x2p rst x2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 3.4 kohm at 0.81 V, ss_cold
 XMrst_xp x2p rst_b x2n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* outputs clamped to vcm while hold is high and ota2 holds ctl, as in integrator 1
+XMrst_cp x2p hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMrst_xn, ota2 carries about a third of ota1's current
+XMrst_cn x2n hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OTA
-Xota s_n s_p x2p x2n vcm ibias p1 p1_b p2 p2_b vdd vss ota2
+Xota s_n s_p x2p x2n vcm ibias p1 p1_b p2 p2_b hold vdd vss ota2
 
 * WIRE LOADS
 Cw_sp s_p vss 30f $ wire load estimate

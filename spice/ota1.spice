@@ -1,7 +1,7 @@
-.subckt ota1 inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b vdd vss
+.subckt ota1 inp inn outp outn vcm ibias p1 p1_b p2 p2_b cha cha_b chb chb_b hold vdd vss
 * The loop-gain bench opens ctl between the two halves.
 Xcore inp inn outp outn ctl ibias cha cha_b chb chb_b vdd vss ota1_core
-Xcmfb outp outn ctl vcm ibias p1 p1_b p2 p2_b vdd vss ota1_cmfb
+Xcmfb outp outn ctl vcm ibias p1 p1_b p2 p2_b hold vdd vss ota1_cmfb
 .ends ota1
 
 .subckt ota1_core inp inn outp outn ctl ibias cha cha_b chb chb_b vdd vss
@@ -67,7 +67,7 @@ XMcasp_n outn vcp cascn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 p
 
 .ends ota1_core
 
-.subckt ota1_cmfb outp outn ctl vcm vbias p1 p1_b p2 p2_b vdd vss
+.subckt ota1_cmfb outp outn ctl vcm vbias p1 p1_b p2 p2_b hold vdd vss
 
 * SENSE
 XCc_p outp ctl sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 0.15 pF, small to keep the slew load down
@@ -91,5 +91,13 @@ Xsw_op outp refp p2 p2_b p1 vdd vss bootswitch
 Xsw_on outn refn p2 p2_b p1 vdd vss bootswitch
 XMsw_cp refbp p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw_cn refbn p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HOLD
+* ctl is tied to vbias while hold is high (rst_n low), so the operating point
+* and the first phase edges find the loop near balance. Left to the operating
+* point, ctl started 0.83 V off and the first p1 edges kicked refp over vdd.
+* The balanced ctl sits 11 to 32 mV from vbias, so hold falls eight cycles
+* before the integrator reset and the loop settles while x1 is still shorted.
+XMrst_c ctl hold vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the 1.3 pF of ctl in tens of ns, small for little kick at release
 
 .ends ota1_cmfb

@@ -1,7 +1,7 @@
-.subckt ota2 inp inn outp outn vcm ibias p1 p1_b p2 p2_b vdd vss
+.subckt ota2 inp inn outp outn vcm ibias p1 p1_b p2 p2_b hold vdd vss
 * The loop-gain bench opens ctl between the two halves.
 Xcore inp inn outp outn ctl ibias vdd vss ota2_core
-Xcmfb outp outn ctl vcm ibias p1 p1_b p2 p2_b vdd vss ota2_cmfb
+Xcmfb outp outn ctl vcm ibias p1 p1_b p2 p2_b hold vdd vss ota2_cmfb
 .ends ota2
 
 .subckt ota2_core inp inn outp outn ctl ibias vdd vss
@@ -42,7 +42,7 @@ XMcasp_p outp vcp cascp vdd sky130_fd_pr__pfet_01v8 w=29.6 l=0.5 ad=8.584 as=8.5
 XMcasp_n outn vcp cascn vdd sky130_fd_pr__pfet_01v8 w=29.6 l=0.5 ad=8.584 as=8.584 pd=59.78 ps=59.78
 .ends ota2_core
 
-.subckt ota2_cmfb outp outn ctl vcm vbias p1 p1_b p2 p2_b vdd vss
+.subckt ota2_cmfb outp outn ctl vcm vbias p1 p1_b p2 p2_b hold vdd vss
 
 * SENSE
 XCc_p outp ctl sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, near the gate load on ctl
@@ -61,6 +61,10 @@ Xsw_op outp refp p2 p2_b p1 vdd vss bootswitch
 Xsw_on outn refn p2 p2_b p1 vdd vss bootswitch
 XMsw_cp refbp p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsw_cn refbn p2 ctl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HOLD
+* ctl is tied to vbias while hold is high (rst_n low), as in ota1.
+XMrst_c ctl hold vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in ota1, ctl has an eighth of its gate area here
 
 * WIRE LOADS
 Cw1 ctl vss 10f $ wire load estimate

@@ -519,7 +519,7 @@ check_error "offset post script, missing data" {exec tclsh $offset_post [file jo
 
 # RESULT
 # MODEL, SPECTRUM AND SEQUENCER
-foreach cases {characterise_cases.tcl sequencer_cases.tcl model_cases.tcl switch_stress_cases.tcl replay_cases.tcl} {
+foreach cases {characterise_cases.tcl sequencer_cases.tcl model_cases.tcl switch_stress_cases.tcl replay_cases.tcl merge_fingers_cases.tcl} {
     source [file join $root tests $cases]
 }
 

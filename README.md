@@ -26,7 +26,8 @@ transistor-level SPICE subcircuit in spice/, and the sequencer is
 SystemVerilog in rtl/, synthesised to kit standard cells for every
 transistor-level run. Integrator 1 is drawn by Magic Tcl scripts in
 layout/ (picture: doc/integrator1_layout.png), and every bench that contains
-it simulates its extracted netlist.
+it simulates its extracted netlist, with the fingers of each drawn device
+merged into one device of the same total size (scripts/merge_fingers.tcl).
 
 ## Results
 
@@ -144,7 +145,7 @@ check of 0d76253 on eight cores took 30 min 34 s, with the same verdicts.
 ```
 make typical   # the whole modulator at the typical corner, prints the charge-balance estimate
 make test      # what CI runs: build, signoff run on every configuration, pending list, unit tests
-make release   # build, signoff run --release on every configuration, unit tests
+make release   # build, signoff run --release on every configuration, pending list, unit tests
 ```
 
 `make sndr-rates` runs the model's amplitude sweep at every chopper rate and
@@ -191,7 +192,7 @@ the klayout Python module of `$PYTHON_EXE`, and the model curves gnuplot
 | model/ | the real-number model and its record bench, its replay bench and comparison against the transistor run, the block characterisation, the spectrum code, the SNDR bench, and the sequencer's self-checking bench and reset test |
 | flow/ | Yosys synthesis script of the sequencer, and its OpenROAD flow (configuration, SDC, hooks and the script that runs it) |
 | benches/ | ngspice decks |
-| scripts/ | Tcl: netlist conversion, measurements, the modulator, noise and plot scripts, the bootstrapped switches' stress over the modulator run, switch sweep |
+| scripts/ | Tcl: netlist conversion, the finger merge of integrator 1's extraction, measurements, the modulator, noise and plot scripts, the bootstrapped switches' stress over the modulator run, switch sweep |
 | signoff/ | configurations (kerchop, and integrator1 for the drawn block), locked limits, pending list |
 | sweeps/ | configurations outside CI: the crossed corners, and the long sine and chopper-rate runs |
 | tests/ | tests of the measurement and model scripts, cases/ with report texts they read, and faults/ with the planted faults and the model slip that the unit tests apply |

@@ -57,11 +57,12 @@ and the input through 1 kohm a side.
 - The rising edge of clk starts phi1. The comparator decides at the start
   of phi1 and dout holds the decision for one period.
 - rst_n must stay low for at least 32 clk cycles after the supply and the
-  clock are up, so that OTA1's switched-capacitor CMFB settles from
-  power-up (its control node slews for about 11 cycles at ff_hot). A reset
-  during a conversion needs rst_n low for one cycle.
-- int_reset clears both integrators while rst_n is low and until the second
-  rising clk edge after rst_n rises. The cycle that this edge starts is the
+  clock are up. While it is low, the control nodes of both OTAs' CMFB are
+  held at their bias and the integrator outputs at vcm. A reset during a
+  conversion needs rst_n low for one cycle.
+- int_reset clears both integrators while rst_n is low and until the eighth
+  rising clk edge after rst_n rises, so that the common-mode loops settle
+  after their hold is released. The cycle that this edge starts is the
   first valid one.
 - chop changes only at a rising clk edge. A new code on rate takes effect at
   the next chopper boundary, so a half period is never cut short. rate and

@@ -97,7 +97,24 @@ The operating point leaves the floating nodes of both CMFB networks at arbitrary
 - The boosted nodes follow x1 and x2 up. The gate nodes and top plates reach 3.84 V (Xsx_p) against the substrate and 3.54 V on ota1's output switches, against 3.08 V in the counted cycles. Their n-wells and XM8 drains are junctions and stay far below the 11.7 V of the kit's diode model.
 - At ss_cold and ss_hot the floating `stack` of ota2's output switches and of Xsx_short reaches 3.6 V while the switch is on. At turn-off, mid falls before XM11 has discharged it, and XM11 carries 2.35 V (ss_cold) and 2.08 V (ss_hot) from drain to source for about 0.1 ns in the first three cycles.
 
-The smallest mend is to precharge ota1's CMFB control node ctl to its bias level (vbias) during reset, through one nfet_01v8_lvt driven by `rst`, which becomes a new port of ota1. The output common mode then starts near vcm instead of at the rail, refbp steps by the working ctl error of about 18 mV instead of 0.83 V, and refp should no longer rise over vdd. The output switches should then see their counted-cycle figures from the start (at most 2.11 V, at the p2_b edge, and boosted nodes of 2.86 V to 2.89 V at ff_hot). ota2, whose x2 leaves the rail within 7 cycles, needs the same precharge for its own output switches and for Xsx_p, Xsx_n and Xsx_short, which sample x1. The mend changes ota1, a drawn block, so it needs a new layout and a rerun of integrator 1's checks, and has not been made. While ctl is held, the common-mode loop is open, so the common-mode error at release must be checked against the row for x1 left by the reset.
+The figures above are those of the design before the common-mode hold.
+
+### Common-mode hold
+
+While rst_n is low, a kit inverter at the top level drives `hold` high. In each OTA's CMFB an nfet_01v8_lvt (XMrst_c, W/L 1/0.15) then ties ctl to the bias node, and in each integrator two nfet_01v8_lvt (XMrst_cp and XMrst_cn, W 10 um in integrator 1 and 4 um in integrator 2) clamp the outputs to vcm. rst_n is low at t = 0, so the operating point already has ctl at its bias and the outputs at vcm, and the first phase edges find every CMFB plate at its working level. The sequencer keeps int_reset high for eight cycles after rst_n rises, and the common-mode loops settle from the hold in that time.
+
+We tried the hold on int_reset's `rst` first (three devices as above). It removed the overstress at every corner (worst 2.27 V), but the output common mode jumped when reset ended, to 119 mV on x1 and 53 mV on x2 at ff_hot at the first counted cycle, against the 50 mV of rows int1_cm and int2_cm. The balanced ctl sits 11 to 32 mV from the bias node, and after the release ctl can only move through the sense capacitors, which are about 0.17 (ota1) and 0.43 (ota2) of its capacitance, so the outputs swing several times that offset and settle by about a third a cycle. A weak hold on ctl without the clamps left ctl undefined at the operating point. With the hold on rst_n and int_reset eight cycles longer, short copies of the modulator deck (46 to 60 cycles from t = 0, the hold from a bench source) read at most 2.27 V and an x1 common mode of 35.7 mV at ff_hot, and five or twelve cycles were also within both rows.
+
+The modulator bench with the hold, the eight-cycle int_reset, merged fingers and `chgtol=1e-15` (`signoff sim signoff/kerchop.toml modulator --corner CORNER --samples 0`, run once a corner outside CI):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| switch_stress_v, whole run from t = 0 | 1.973 V | 1.823 V | 1.732 V | 2.111 V |
+| x1_cm_mv | 18.55 | 6.52 | 25.88 | 35.3 |
+| x2_cm_mv | 6.45 | 12.11 | 14.65 | 32.05 |
+| x1_start_mv | 0.031 | 1.128 | 2.737 | 0.075 |
+
+The worst device at ff_hot is XM9 of ota1's output switch Xsw_op, whose gate is p2_b: its overshoot at each edge gives 2.11 V from gate to source or drain in reset and in the counted cycles alike, the figure of the gear run of the design before the hold. The boosted nodes reach 3.15 V against the substrate at ff_hot, against 3.96 V before. The trapezoidal alternation that read up to 2.27 V in the counted cycles is gone with the shorter steps of `chgtol=1e-15`.
 
 ## Clock generator
 

@@ -180,3 +180,12 @@ la - lb first moves 10 mV or more the wrong way before it regenerates the
 right way, with the short steps as well, so it may be the circuit and not
 the integration. It has not been traced, and no decision was lost to it in
 the runs above.
+
+## Fifth attempt: the latch resolved, paid for by merged fingers
+
+The modulator bench now runs with `chgtol=1e-15`. It is paid for by
+simulating the drawn integrator 1 with the fingers of each device merged
+(doc/notes/simulation_time.md), which took 21 % off the deck's CPU time
+for the same iterations. On the 24-cycle ss_cold copy of the fourth attempt
+the two together decided every counted cycle with x2, cycle 16 included,
+in 282.5 s of CPU against 220 s before either change.

@@ -46,3 +46,18 @@ few millivolts. The reset equilibrium is not different from the running one:
 the CMFB had simply not finished. With 32 cycles of reset the state at the
 first counted cycle is the one this run reached at cycle 33, within 1 mV of
 its settled 32 mV.
+
+## Common-mode hold
+The slew from an arbitrary ctl put x1 and x2 at a rail for the first cycles
+after power-up, where the bootstrapped switches saw more than the kit's
+2.30 V instant limit (doc/notes/clockgen_switches.md). While rst_n is low,
+ctl of both OTAs is now tied to its bias node and the integrator outputs are
+clamped to vcm, so the operating point and the first edges start from the
+working levels. The hold ends when rst_n rises, and int_reset stays high for
+eight more cycles, in which the common-mode loops move ctl by the 11 to 32 mV
+that separate the balanced level from the bias node. The modulator bench
+with the hold read the x1 common mode within 35.3 mV of vdd/2 at ff_hot over
+the counted cycles, 32.4 mV before, and within 6.5 to 25.9 mV at the other
+corners (the runs named in the clockgen note). rst_n still needs 32 cycles
+low at power-up, which the datasheet keeps, but the hold itself settles ctl
+within tens of nanoseconds.

@@ -260,3 +260,37 @@ The same check on eight cores, `bash .ci/run` on a clean clone of 0d76253
 (30 min 34 s) in `make test` with the same verdicts, 336 passed, 0 failed,
 and 195.6 CPU-minutes. With eight jobs on eight cores each run's CPU
 seconds read about a fifth higher than on two, for the same work.
+
+## Merged fingers, and the latch resolved
+Magic writes every finger of a drawn device as its own MOSFET, so the
+extracted integrator 1 held 210 MOSFETs against 123 distinct devices.
+Fingers that share all four nets, model, W and L are one device in parallel.
+scripts/merge_fingers.tcl writes each group once with `m` and `mult` set to
+the finger count (`mult` scales the kit's mismatch spread to the group's
+whole area) and the junction areas and perimeters averaged, so that their
+sums stay exact. `make build` runs it on signoff's own extraction
+(`signoff extract -D merged= signoff/integrator1.toml integrator1`), and
+both configurations name the result as the cell's `extracted` netlist.
+signoff's pex check then reads it as an extraction of the layout: a copy
+with the count of one device dropped failed there ("is not an extraction of
+this cell"), and the merged netlist passed DRC, LVS, pex and the noise row of
+signoff/integrator1.toml.
+
+Both changes were timed on copies of the modulator deck that signoff wrote,
+each run alone on one core with the shell's `time`:
+
+| Deck | Change | CPU | Iterations | Timepoints | Equations |
+| --- | --- | --- | --- | --- | --- |
+| tt, 20 counted cycles, from the two-core run of 211e0fd | none | 174.3 s | 52,953 | 10,082 | 4891 |
+| the same | merged fingers | 138.0 s | 53,191 | | 4456 |
+| the same | merged fingers, `chgtol=1e-15` | 232.3 s | 71,458 | 17,347 | 4456 |
+| ss_cold, 24 counted cycles, from the run of 476b701 | none (fourth attempt) | 220 s | 58,186 | | |
+| the same | merged fingers, `chgtol=1e-15` | 282.5 s | 85,797 | 19,645 | 4456 |
+
+Merging took 21 % of the CPU time off the modulator deck for the same
+iterations, because each merged group is evaluated once. x1 at every read
+of the 20-cycle run stayed within 0.005 mV of the unmerged deck, with the
+same bits. The merged deck with `chgtol=1e-15` decided every counted cycle
+of the ss_cold copy with x2 (cycle 16, which went against x2 = -2.62 mV
+before, now follows it), at 1.28 to 1.33 times the CPU time of the deck
+before either change. The modulator bench now runs with both.
