@@ -281,9 +281,9 @@ pending list.
      - Now: row switch_stress of the modulator bench over the whole run from
        t = 0 at every corner, with the boosted nodes, the reverse junctions
        and the gate to bulk of the main switches printed beside it. The
-       modulator bench with the hold read 1.73 to 2.11 V and boosted nodes
-       up to 3.15 V (clockgen note); rows int1_cm and int2_cm hold the
-       common mode after the release.
+       release run of 3181988 read 1.73 to 2.11 V and boosted nodes up to
+       3.15 V; rows int1_cm and int2_cm hold the common mode after the
+       release (35.3 mV at ff_hot).
    * - D4
      - The check cost 285.8 CPU-minutes in a whole run of 476b701 (the
        table in doc/notes/simulation_time.md), more than two cores can
@@ -296,11 +296,16 @@ pending list.
        and the model's table search starts from its last segment.
        Co-simulated sequencer logic, device bypass and a longer step limit
        were tried and not kept.
+       The fingers of each drawn device are merged in the simulated
+       extraction of integrator 1, which takes a fifth off every run that
+       contains it.
      - Now: the CPU table of a whole run before and after, in the
-       simulation-time note. `JOBS=2 taskset -c 0,1 bash .ci/run` on a
-       clean clone of 211e0fd took 82 min 55 s in make test and 159.9
-       CPU-minutes, 56 % of the first run, so the half aimed at was not
-       reached; part of the fall is the first run's heavier machine load.
+       simulation-time note. The release run of 3181988
+       (`CI_TARGET=release JOBS=2 taskset -c 0,1 bash .ci/run`) took
+       79 min 44 s and 154.4 CPU-minutes, 54 % of the first run, with
+       chgtol=1e-15 and eight more reset cycles in the modulator bench, so
+       the half aimed at was not reached; part of the fall is the first
+       run's heavier machine load.
    * - D5
      - The datasheet gave one supply power for every corner, the tt figure.
      - low
@@ -318,4 +323,4 @@ pending list.
        off the deck's CPU time (simulation-time note). Gear and a time-step
        probe on the latch were tried and not kept.
      - Now: row loop_decisions (at most 0 at every corner) of the modulator
-       bench; the modulator bench with both changes read 0 at every corner.
+       bench, 0 at every corner in the release run of 3181988.

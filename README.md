@@ -31,85 +31,70 @@ merged into one device of the same total size (scripts/merge_fingers.tcl).
 
 ## Results
 
-The datasheet is [doc/datasheet.md](doc/datasheet.md). Every figure below
-comes from one run, `JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone of
-211e0fd, pinned to two cores, which ran `signoff run` whole on
-signoff/integrator1.toml and signoff/kerchop.toml at the four corners of the
-specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C,
-ff_hot 1.98 V 125 C). Integrator 1 is drawn: its own configuration passed
-DRC (KLayout and Magic), LVS, its noise row and its layout fault, and every
-bench that contains it simulated its extracted netlist. "Extracted
-integrator 1" in the last column means that integrator 1 was extracted and
-the other blocks of the bench were schematics; "model" means the real-number
-model, whose parameters come from block runs at the same corner on those
-netlists.
+This is release 1.0. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+Every figure below comes from one run, `CI_TARGET=release JOBS=2 taskset -c
+0,1 bash .ci/run` on a clean clone of 3181988, pinned to two cores, which ran
+`signoff run --release` whole on signoff/integrator1.toml and
+signoff/kerchop.toml at the four corners of the specification (tt 1.8 V
+27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C).
+Integrator 1 is drawn: its own configuration passed DRC (KLayout and Magic),
+LVS, its noise row and its layout fault, and every bench that contains it
+simulated its extracted netlist with the fingers of each device merged.
+"Extracted integrator 1" in the last column means that integrator 1 was
+extracted and the other blocks of the bench were schematics; "model" means
+the real-number model, whose parameters come from block runs at the same
+corner on those netlists.
 
-integrator1.toml ended with SIGNOFF PASS and kerchop.toml with SIGNOFF OPEN:
-every row of the specification is met at every corner, all four planted
-faults were caught, and two rows of the project's own stand on the pending
-list, so no release is cut yet:
-
-- loop_decisions: the modulator bench's time step does not resolve the
-  comparator's latch, and one decision in 200 at ss_cold goes against x2
-  (x2 = -2.62 mV). The settings that resolve it cost 1.6 to 2 times the
-  longest bench (doc/notes/comparator_loop.md).
-- switch_stress: at power-up the CMFB plates of both OTAs start from the
-  operating point, and the first phase edges put 2.47 V across a
-  bootstrapped switch's device at ff_hot and 2.35 V at ss_cold, over the
-  kit's 2.30 V limit for the thin oxide at any time. From cycle 12 on, every
-  corner stays within it (doc/notes/clockgen_switches.md).
-
-The stretch row model_dr was not found at tt and ss_cold in this run,
-because one point of the amplitude sweep (-50 dBFS) lies 3.2 to 3.5 dB off
-the fitted line. It read 87.50 dB at ss_hot and 86.88 dB at ff_hot. The
-model's noise sequence moved by one draw in this commit (doc/notes/model.md),
-and with the earlier sequence it read 86.35 to 88.43 dB at every corner.
+Both configurations ended with SIGNOFF PASS under the release bars: every
+row of the specification and of the project's own is met at every corner,
+all four planted faults were caught, and the pending list is empty. The
+stretch row model_dr read 86.74 to 88.24 dB.
 
 | Row | Limit | Worst | At | Status | From |
 |---|---|---|---|---|---|
-| Transistors, typical: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.0025 %FS | tt | met | extracted integrator 1 |
-| Transistors, every corner: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.0103 %FS | ss_hot | met | extracted integrator 1 |
-| Transistors, same run: least distance of an integrator 1 output from either rail | at least 0.2 V | 0.4607 V | ss_cold | met | extracted integrator 1 |
-| Transistors, same run: least distance of an integrator 2 output from either rail | at least 0.2 V | 0.5976 V | ss_cold | met | extracted integrator 1 |
-| Transistors, typical: supply power over the same run | at most 1.7 mW | 1.0656 mW | tt | met | extracted integrator 1 |
-| Transistors: OTA 1 DC gain | at least 55 dB | 63.132 dB | ff_hot | met | schematic |
-| Transistors: OTA 2 DC gain | at least 55 dB | 64.431 dB | ff_hot | met | schematic |
-| Transistors: OTA 1 differential loop phase margin, next stage as load | at least 60 deg | 74.051 deg | ss_cold | met | schematic |
-| Transistors: OTA 2 differential loop phase margin, next stage as load | at least 60 deg | 83.229 deg | ff_hot | met | schematic |
-| Transistors: OTA 1 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 89.344 deg | ff_hot | met | schematic |
-| Transistors: OTA 2 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 87.101 deg | tt | met | schematic |
+| Transistors, typical: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.0031 %FS | tt | met | extracted integrator 1 |
+| Transistors, every corner: charge-balance estimate error at +1/4 FS DC, 200 cycles | at most 0.5 %FS | 0.01 %FS | ss_hot | met | extracted integrator 1 |
+| Transistors, same run: least distance of an integrator 1 output from either rail | at least 0.2 V | 0.4608 V | ss_cold | met | extracted integrator 1 |
+| Transistors, same run: least distance of an integrator 2 output from either rail | at least 0.2 V | 0.597 V | ss_cold | met | extracted integrator 1 |
+| Transistors, typical: supply power over the same run | at most 1.7 mW | 1.0659 mW | tt | met | extracted integrator 1 |
+| Transistors: OTA 1 DC gain | at least 55 dB | 63.26 dB | ff_hot | met | schematic |
+| Transistors: OTA 2 DC gain | at least 55 dB | 64.527 dB | ff_hot | met | schematic |
+| Transistors: OTA 1 differential loop phase margin, next stage as load | at least 60 deg | 74.052 deg | ss_cold | met | schematic |
+| Transistors: OTA 2 differential loop phase margin, next stage as load | at least 60 deg | 83.231 deg | ff_hot | met | schematic |
+| Transistors: OTA 1 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 89.333 deg | ff_hot | met | schematic |
+| Transistors: OTA 2 common-mode (CMFB) loop phase margin, next stage as load | at least 60 deg | 87.107 deg | tt | met | schematic |
 | Transistors: bias current after a supply ramp from 0 V over its intended operating point | at least 0.9, at most 1.1 | 0.99998 | tt | met | schematic |
-| Transistors, chopping at fs/2, 20 mismatch runs, no trim: input-referred offset of the chopped integrator 1 over 32 cycles, worst run | at most 500 uV | 121.44 uV | ss_cold sample 3 | met | extracted integrator 1 |
+| Transistors, chopping at fs/2, 20 mismatch runs, no trim: input-referred offset of the chopped integrator 1 over 32 cycles, worst run | at most 500 uV | 102.89 uV | ss_cold sample 2 | met | extracted integrator 1 |
 | Transistors, estimate: OTA 1 input-referred thermal noise from .noise plus kT/C of the drawn sampling capacitors, 20 kHz | at most 15 uVrms | 13.383 uVrms | ff_hot | met | extracted integrator 1 |
-| Model, 65536-point Kaiser-window FFT, chopping at fs/2: peak SNDR in 20 kHz | at least 80 dB | 84.41 dB | ff_hot | met | model |
-| Model: dynamic range in 20 kHz | at least 86 dB | not found at tt and ss_cold; 86.88 dB | ff_hot | not measured at two corners (stretch) | model |
-| Model against transistors, every corner: difference of the +1/4 FS charge-balance estimates | at most 0.2 %FS | 0.0141 %FS | tt | met | model and extracted integrator 1 |
+| Model, 65536-point Kaiser-window FFT, chopping at fs/2: peak SNDR in 20 kHz | at least 80 dB | 85.19 dB | ff_hot | met | model |
+| Model: dynamic range in 20 kHz | at least 86 dB | 86.74 dB | ss_hot | met (stretch) | model |
+| Model against transistors, every corner: difference of the +1/4 FS charge-balance estimates | at most 0.2 %FS | 0.0074 %FS | tt | met | model and extracted integrator 1 |
 | Logic: failed checks of the self-checking sequencer bench against its reference model | at most 0 | 0 | tt | met | RTL and gates |
 | Logic: outputs that are unknown after reset, in Icarus | at most 0 | 0 | tt | met | RTL and gates |
-| Logic, routed: worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 95.671 ns | tt | met | routed sequencer |
-| Logic, routed: worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1191 ns | tt | met | routed sequencer |
+| Logic, routed: worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 95.425 ns | tt | met | routed sequencer |
+| Logic, routed: worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1199 ns | tt | met | routed sequencer |
 | Logic, routed: violations left by the router, antenna check and DRC | at most 0 | 0 | tt | met | routed sequencer |
 | Transistors: phi1 rises only after phi2d has fallen, and phi2 only after phi1d | at least 0 ns | 1.207 ns | ff_hot | met | schematic |
-| Transistors, whole modulator: y changes only after phi2d has fallen | at least 0 ns | 1.733 ns | ff_hot | met | extracted integrator 1 |
-| Transistors: OTA 1 output common-mode shift with the outputs 0.25 V a side off vcm | at most 30 mV | 10.802 mV | ff_hot | met | schematic |
-| Transistors: OTA 2 output common-mode shift with the outputs 0.25 V a side off vcm | at most 30 mV | 26.99 mV | ff_hot | met | schematic |
-| Transistors, whole modulator: largest distance of the x1 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 32.37 mV | ff_hot | met | extracted integrator 1 |
-| Transistors, whole modulator: largest distance of the x2 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 31.69 mV | ff_hot | met | extracted integrator 1 |
-| Transistors, whole modulator: x1 left by the reset at the first counted cycle | at most 5 mV | 2.688 mV | ss_hot | met | extracted integrator 1 |
-| Transistors, whole modulator: counted cycles in which y goes against the sign of x2 read just before the strobe, for x2 of 0.5 mV or more | at most 0 | 1 | ss_cold | missed (pending) | extracted integrator 1 |
-| Model against transistors, every counted cycle: rms difference of x1 after one step of the model from the circuit's state and bit | at most 7 mV | 2.5421 mV | ff_hot | met | model and extracted integrator 1 |
-| Model against transistors, every counted cycle: largest difference of x1 after one step of the model from the circuit's state and bit | at most 9 mV | 3.294 mV | ff_hot | met | model and extracted integrator 1 |
-| Model against transistors, every counted cycle: rms difference of x2 after one step of the model from the circuit's state and bit | at most 3 mV | 0.0797 mV | ff_hot | met | model and extracted integrator 1 |
-| Model against transistors, every counted cycle: largest difference of x2 after one step of the model from the circuit's state and bit | at most 6.5 mV | 0.101 mV | ff_hot | met | model and extracted integrator 1 |
-| Transistors, whole modulator from t = 0: largest abs(VGS), abs(VGD) or abs(VDS) of any device of a bootstrapped switch | at most 2.3 V | 2.4685 V | ff_hot | missed (pending) | extracted integrator 1 |
+| Transistors, whole modulator: y changes only after phi2d has fallen | at least 0 ns | 1.713 ns | ff_hot | met | extracted integrator 1 |
+| Transistors: OTA 1 output common-mode shift with the outputs 0.25 V a side off vcm | at most 30 mV | 10.895 mV | ff_hot | met | schematic |
+| Transistors: OTA 2 output common-mode shift with the outputs 0.25 V a side off vcm | at most 30 mV | 27.015 mV | ff_hot | met | schematic |
+| Transistors, whole modulator: largest distance of the x1 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 35.3 mV | ff_hot | met | extracted integrator 1 |
+| Transistors, whole modulator: largest distance of the x2 common mode from vdd/2, read once a cycle where x1 is read | at most 50 mV | 32.05 mV | ff_hot | met | extracted integrator 1 |
+| Transistors, whole modulator: x1 left by the reset at the first counted cycle | at most 5 mV | 2.737 mV | ss_hot | met | extracted integrator 1 |
+| Transistors, whole modulator: counted cycles in which y goes against the sign of x2 read just before the strobe, for x2 of 0.5 mV or more | at most 0 | 0 | tt | met | extracted integrator 1 |
+| Model against transistors, every counted cycle: rms difference of x1 after one step of the model from the circuit's state and bit | at most 7 mV | 2.5376 mV | ff_hot | met | model and extracted integrator 1 |
+| Model against transistors, every counted cycle: largest difference of x1 after one step of the model from the circuit's state and bit | at most 9 mV | 3.2879 mV | ff_hot | met | model and extracted integrator 1 |
+| Model against transistors, every counted cycle: rms difference of x2 after one step of the model from the circuit's state and bit | at most 3 mV | 0.0801 mV | ff_hot | met | model and extracted integrator 1 |
+| Model against transistors, every counted cycle: largest difference of x2 after one step of the model from the circuit's state and bit | at most 6.5 mV | 0.096 mV | ff_hot | met | model and extracted integrator 1 |
+| Transistors, whole modulator from t = 0: largest \ | VGS\ VGD\ | , \ VGD\ | or \ | at most 2.3 | extracted integrator 1 |
 | Transistors: wrong comparator decisions for inputs down to 1 mV | at most 0 | 0 | tt | met | schematic |
 | Transistors: wrong decisions down to 0.1 mV of the comparator under the loop's strobe, bias, supply and input conditions | at most 0 | 0 | tt | met | schematic |
 | Transistors: strobe to settled y | at most 20 ns | 2.2 ns | ss_hot | met | schematic |
 | Transistors, mismatch: phi1 rises only after phi2d has fallen, and phi2 only after phi1d | at least 0 ns | 1.1023 ns | ff_hot sample 4 | met | schematic |
 | Transistors, mismatch: bias current after the three start-ups over its intended operating point | at least 0.9, at most 1.1 | 1 | ss_cold sample 2 | met | schematic |
 | Transistors, mismatch: input-referred offset of the comparator under the loop's conditions | at most 20 mV | 10.281 mV | ss_cold sample 4 | met | schematic |
-| Transistors, mismatch: OTA 1 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 11.579 mV | tt sample 1 | met | schematic |
-| Transistors, mismatch: OTA 2 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 26.685 mV | tt sample 1 | met | schematic |
+| Transistors, mismatch: OTA 1 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 3.2897 mV | tt sample 2 | met | schematic |
+| Transistors, mismatch: OTA 2 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 23.167 mV | tt sample 1 | met | schematic |
 
 The rows after the specification's (from "phi1 rises only after phi2d") are
 the project's own, for faults found in review and for block functions; the
@@ -126,7 +111,7 @@ The modulator bench's supply power, from the same run, at each corner:
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Supply power (mW) | 1.0656 | 0.6717 | 1.0202 | 1.7603 |
+| Supply power (mW) | 1.0659 | 0.6720 | 1.0201 | 1.7602 |
 
 The power row judges tt alone, as the specification states it.
 
@@ -135,10 +120,9 @@ analysis: OTA 1's thermal noise from .noise in its phi2 network, taken across
 Ci1 and integrated to ten times the loop crossover, divided by OSR, plus
 4kT/(OSR Cs1) with Cs1 the drawn sampling capacitors at the corner.
 
-The run took 82 min 55 s in `make test` on two cores, within the 100
-minutes that a two-core machine allows, and 159.9 CPU-minutes in all
-(doc/notes/simulation_time.md has the CPU time of every bench). The same
-check of 0d76253 on eight cores took 30 min 34 s, with the same verdicts.
+The run took 4784 s (79 min 44 s) in `make release` on two cores, within
+the 100 minutes that a two-core machine allows, and 154.4 CPU-minutes in all
+(doc/notes/simulation_time.md has the CPU time of every bench).
 
 ## Use
 
@@ -147,6 +131,9 @@ make typical   # the whole modulator at the typical corner, prints the charge-ba
 make test      # what CI runs: build, signoff run on every configuration, pending list, unit tests
 make release   # build, signoff run --release on every configuration, pending list, unit tests
 ```
+
+`CI_TARGET=release bash .ci/run` runs the release target in place of
+`make test`, with everything that CI installs.
 
 `make sndr-rates` runs the model's amplitude sweep at every chopper rate and
 every corner (doc/notes/model.md has the result), `make plots` redraws the

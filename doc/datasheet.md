@@ -71,54 +71,52 @@ and the input through 1 kohm a side.
 
 ## Results
 
-Every figure comes from one run, `JOBS=2 taskset -c 0,1 bash .ci/run` on a
-clean clone of 211e0fd, pinned to two cores, at tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Min and
-max are over those corners (over the 20 mismatch samples for the offset),
-and typ is tt. "Model" figures come from the real-number model with its
-parameters from block runs at the same corner; "extracted integrator 1"
-means integrator 1 was simulated from its layout and the other blocks from
-their schematics.
+Release 1.0. Every figure comes from one run, `CI_TARGET=release JOBS=2
+taskset -c 0,1 bash .ci/run` on a clean clone of 3181988, pinned to two
+cores, which ran `signoff run --release` on both configurations at tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
+(1.98 V, 125 C). Min and max are over those corners (over the 20 mismatch
+samples for the offset), and typ is tt. "Model" figures come from the
+real-number model with its parameters from block runs at the same corner;
+"extracted integrator 1" means integrator 1 was simulated from its layout
+and the other blocks from their schematics.
 
 | Quantity | Min | Typ (tt) | Max | Unit | Row's limit | From |
 |---|---|---|---|---|---|---|
-| Peak SNDR in 20 kHz, chopping at fs/2 | 84.41 | 84.69 | 85.56 | dB | at least 80 | model |
-| Dynamic range in 20 kHz (stretch), ss_hot and ff_hot | 86.88 |  | 87.50 | dB | at least 86 (stretch) | model |
-| Model against transistors, +1/4 FS estimate | 0.0041 | 0.0141 | 0.0141 | %FS | at most 0.2 | model and extracted integrator 1 |
-| Model against transistors, one step, rms x1 difference | 1.99 | 2.26 | 2.54 | mV | at most 7 (own row) | model and extracted integrator 1 |
-| Model against transistors, one step, rms x2 difference | 0.026 | 0.057 | 0.080 | mV | at most 3 (own row) | model and extracted integrator 1 |
-| Charge-balance error at +1/4 FS DC, 200 cycles | 0.0025 | 0.0025 | 0.0103 | %FS | at most 0.5 | extracted integrator 1 |
-| Input-referred offset, chopped at fs/2, 20 mismatch samples at ss_cold | 14.5 |  | 121.4 | uV | at most 500 | extracted integrator 1 |
-| Input-referred noise estimate, 20 kHz | 9.077 | 10.92 | 13.38 | uVrms | at most 15 | extracted integrator 1 |
+| Peak SNDR in 20 kHz, chopping at fs/2 | 85.19 | 86.20 | 86.20 | dB | at least 80 | model |
+| Dynamic range in 20 kHz (stretch) | 86.74 | 87.99 | 88.24 | dB | at least 86 (stretch) | model |
+| Model against transistors, +1/4 FS estimate | 0.0024 | 0.0074 | 0.0074 | %FS | at most 0.2 | model and extracted integrator 1 |
+| Model against transistors, one step, rms x1 difference | 1.99 | 2.25 | 2.54 | mV | at most 7 (own row) | model and extracted integrator 1 |
+| Model against transistors, one step, rms x2 difference | 0.026 | 0.056 | 0.080 | mV | at most 3 (own row) | model and extracted integrator 1 |
+| Charge-balance error at +1/4 FS DC, 200 cycles | 0.0031 | 0.0031 | 0.0100 | %FS | at most 0.5 | extracted integrator 1 |
+| Input-referred offset, chopped at fs/2, 20 mismatch samples at ss_cold | 5.7 |  | 102.9 | uV | at most 500 | extracted integrator 1 |
+| Input-referred noise estimate, 20 kHz | 9.076 | 10.92 | 13.38 | uVrms | at most 15 | extracted integrator 1 |
 | Supply power | 0.672 | 1.066 | 1.760 | mW | at most 1.7 (tt) | extracted integrator 1 |
-| Integrator 1 output, least distance from a rail | 0.4607 | 0.5687 | 0.6496 | V | at least 0.2 | extracted integrator 1 |
-| Integrator 2 output, least distance from a rail | 0.5976 | 0.714 | 0.7848 | V | at least 0.2 | extracted integrator 1 |
-| Bootstrapped switch, largest abs(VGS), abs(VGD) or abs(VDS) from t = 0 | 2.090 | 2.188 | 2.469 | V | at most 2.3 (own row, pending) | extracted integrator 1 |
-| The same, counted cycles only | 1.854 | 2.148 | 2.272 | V | none | extracted integrator 1 |
-| Decisions against x2 of 0.5 mV or more, 200 cycles | 0 | 0 | 1 | | at most 0 (own row, pending) | extracted integrator 1 |
-| OTA 1 DC gain | 63.13 | 66.55 | 67.09 | dB | at least 55 | schematic |
-| OTA 2 DC gain | 64.43 | 66.75 | 66.87 | dB | at least 55 | schematic |
-| OTA 1 phase margin, next stage as load | 74.05 | 75.02 | 80.52 | deg | at least 60 | schematic |
+| Integrator 1 output, least distance from a rail | 0.4608 | 0.5687 | 0.6501 | V | at least 0.2 | extracted integrator 1 |
+| Integrator 2 output, least distance from a rail | 0.597 | 0.7065 | 0.7831 | V | at least 0.2 | extracted integrator 1 |
+| x1 common mode, largest distance from vdd/2 | 6.52 | 18.55 | 35.30 | mV | at most 50 (own row) | extracted integrator 1 |
+| Bootstrapped switch, largest abs(VGS), abs(VGD) or abs(VDS) from t = 0 | 1.732 | 1.973 | 2.111 | V | at most 2.3 (own row) | extracted integrator 1 |
+| Bootstrapped switch, boosted node against the substrate from t = 0 | 2.651 | 2.905 | 3.153 | V | none | extracted integrator 1 |
+| Decisions against x2 of 0.5 mV or more, 200 cycles | 0 | 0 | 0 | | at most 0 (own row) | extracted integrator 1 |
+| OTA 1 DC gain | 63.26 | 66.55 | 67.09 | dB | at least 55 | schematic |
+| OTA 2 DC gain | 64.53 | 66.75 | 66.87 | dB | at least 55 | schematic |
+| OTA 1 phase margin, next stage as load | 74.05 | 75.02 | 80.54 | deg | at least 60 | schematic |
 | OTA 2 phase margin, next stage as load | 83.23 | 83.64 | 84.12 | deg | at least 60 | schematic |
 | Comparator strobe to settled y | 1.15 | 1.4 | 2.2 | ns | at most 20 (own row) | schematic |
-| Sequencer worst setup slack, slow and fast, 5 % derate | 95.67 | 95.67 | 95.67 | ns | at least 0 | routed sequencer |
-| Sequencer worst hold slack, slow and fast, 5 % derate | 0.1191 | 0.1191 | 0.1191 | ns | at least 0 | routed sequencer |
+| Sequencer worst setup slack, slow and fast, 5 % derate | 95.42 | 95.42 | 95.42 | ns | at least 0 | routed sequencer |
+| Sequencer worst hold slack, slow and fast, 5 % derate | 0.1199 | 0.1199 | 0.1199 | ns | at least 0 | routed sequencer |
 
 The supply power is the modulator bench's own figure at each corner
 (0.672 mW at ss_cold, 1.066 mW at tt, 1.020 mW at ss_hot and 1.760 mW at
 ff_hot). The specification states power at tt, where its row holds it.
 
-Every row of the specification is met at every corner, on the model, the
-extracted integrator 1 and the schematics. signoff ended the run with
-SIGNOFF OPEN for the main configuration, because two rows of the project's
-own stand on the pending list: a latch decision of the modulator bench that
-its time step does not resolve at ss_cold, and the power-up stress of the
-bootstrapped switches at ss_cold and ff_hot (README). The model holds each
-OTA as its measured open-loop transfer, and its peak SNDR lies between -5
-and -3 dBFS at every corner (doc/notes/model.md). The dynamic range was not
-found at tt and ss_cold in this run, because the -50 dBFS point of the sweep
-lies 3.2 to 3.5 dB off the fitted line. The model curves below were drawn
-by scripts/plots.tcl (`make plots`) from the sndr runs of the same run.
+Every row of the specification and of the project's own is met at every
+corner, on the model, the extracted integrator 1 and the schematics, and
+signoff ended the run with SIGNOFF PASS under the release bars for both
+configurations. The model holds each OTA as its measured open-loop
+transfer, and its peak SNDR lies between -5 and -3 dBFS at every corner
+(doc/notes/model.md). The model curves below were drawn by
+scripts/plots.tcl (`make plots`) from the sndr runs of the same run.
 
 ## Curves
 

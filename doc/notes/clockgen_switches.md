@@ -105,7 +105,7 @@ While rst_n is low, a kit inverter at the top level drives `hold` high. In each 
 
 We tried the hold on int_reset's `rst` first (three devices as above). It removed the overstress at every corner (worst 2.27 V), but the output common mode jumped when reset ended, to 119 mV on x1 and 53 mV on x2 at ff_hot at the first counted cycle, against the 50 mV of rows int1_cm and int2_cm. The balanced ctl sits 11 to 32 mV from the bias node, and after the release ctl can only move through the sense capacitors, which are about 0.17 (ota1) and 0.43 (ota2) of its capacitance, so the outputs swing several times that offset and settle by about a third a cycle. A weak hold on ctl without the clamps left ctl undefined at the operating point. With the hold on rst_n and int_reset eight cycles longer, short copies of the modulator deck (46 to 60 cycles from t = 0, the hold from a bench source) read at most 2.27 V and an x1 common mode of 35.7 mV at ff_hot, and five or twelve cycles were also within both rows.
 
-The modulator bench with the hold, the eight-cycle int_reset, merged fingers and `chgtol=1e-15` (`signoff sim signoff/kerchop.toml modulator --corner CORNER --samples 0`, run once a corner outside CI):
+The modulator bench with the hold, the eight-cycle int_reset, merged fingers and `chgtol=1e-15` (`signoff sim signoff/kerchop.toml modulator --corner CORNER --samples 0`, run once a corner outside CI, and the release run of 3181988 read the same figures):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

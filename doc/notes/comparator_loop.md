@@ -189,3 +189,6 @@ simulating the drawn integrator 1 with the fingers of each device merged
 for the same iterations. On the 24-cycle ss_cold copy of the fourth attempt
 the two together decided every counted cycle with x2, cycle 16 included,
 in 282.5 s of CPU against 220 s before either change.
+In the release run of 3181988 the modulator bench, with both changes and
+the common-mode hold, read decisions_against_x2 = 0 at every corner over its
+200 counted cycles, the least decided x2 being 0.015 to 0.10 mV.

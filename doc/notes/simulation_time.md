@@ -294,3 +294,37 @@ same bits. The merged deck with `chgtol=1e-15` decided every counted cycle
 of the ss_cold copy with x2 (cycle 16, which went against x2 = -2.62 mV
 before, now follows it), at 1.28 to 1.33 times the CPU time of the deck
 before either change. The modulator bench now runs with both.
+
+### The release run on two cores
+`CI_TARGET=release JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone of
+3181988, with an empty HOME, a copy of the shared folder beside it, the same
+wrapper on the PATH and nothing else on cores 0 and 1, took 4784 s (79 min
+44 s) in `make release`. Both configurations ended SIGNOFF PASS under the
+release bars (42 of 42 spec items, faults 3 of 3 and 1 of 1), and the unit
+tests gave 358 passed, 0 failed. The shell counted 154.4 CPU-minutes for the
+whole of .ci/run.
+
+| Bench runs | Runs | CPU | Two-core run of 211e0fd |
+| --- | --- | --- | --- |
+| modulator, transistor deck, one a corner | 4 | 3955 s | 3408 s |
+| offset, mismatch samples at ss_cold | 20 | 1473 s | 1826 s |
+| fault_model_sndr, block runs | 31 | 458 s | 571 s |
+| modulator, block runs of the model's characterisation | 32 | 450 s | 644 s |
+| sndr, block runs | 28 | 425 s | 433 s |
+| comparator, mismatch samples | 6 | 393 s | 459 s |
+| comparator | 4 | 261 s | 251 s |
+| ota1 and its samples, fault_ota1 | 13 | 397 s | 439 s |
+| ota2 and its samples | 9 | 196 s | 218 s |
+| clockgen and its samples | 12 | 194 s | 204 s |
+| noise, both configurations | 7 | 50 s | 83 s |
+| integrator 1, bias, sequencer and the rest | | 73 s | 79 s |
+| all logged runs | | 8325 s (138.8 min) | 8615 s (143.6 min) |
+
+The modulator decks read 940 s (tt), 1177 s (ss_cold), 939 s (ss_hot) and
+898 s (ff_hot), for 287,750 to 370,695 iterations against 219,182 to
+236,256 before. They now carry `chgtol=1e-15` and eight reset cycles in
+place of two, and the merged fingers pay for most of it. The merged fingers
+also took a fifth off the offset samples and the characterisation's offset
+decks. The whole check is 54 % of the 285.8 CPU-minutes of the run of
+476b701, so the half is still not reached; the four modulator decks are
+now 47 % of the logged CPU time.
