@@ -6,7 +6,7 @@ by reading and hand arithmetic, and a second reading of the plan and the
 specification added four cases (S1 to S4). A review of the landed circuit,
 read from the waveforms of a whole CI run, added C1 to C6, and drawing
 integrator 1 added L1, and the model's first sweep added M1. A review of
-the modulator that met every row of the specification added D1 to D6. Each
+the modulator that met every row of the specification added D1 to D7. Each
 row gives the failing case,
 its severity, the fix, and the test or run that covers it. "Now" marks a test
 or run that exists in this tree; "later" marks one that is still on the
@@ -324,3 +324,9 @@ pending list.
        probe on the latch were tried and not kept.
      - Now: row loop_decisions (at most 0 at every corner) of the modulator
        bench, 0 at every corner in the release run of 3181988.
+   * - D7
+     - Offset figure, from the bench's fixed DAC pattern, was given as the
+       converter's; loop bits aligned with the fs/2 chopper can leave more.
+     - low
+     - Datasheet and README name the pattern.
+     - None; no bench reads the loop's own offset.

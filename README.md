@@ -86,7 +86,7 @@ stretch row model_dr read 86.74 to 88.24 dB.
 | Model against transistors, every counted cycle: largest difference of x1 after one step of the model from the circuit's state and bit | at most 9 mV | 3.2879 mV | ff_hot | met | model and extracted integrator 1 |
 | Model against transistors, every counted cycle: rms difference of x2 after one step of the model from the circuit's state and bit | at most 3 mV | 0.0801 mV | ff_hot | met | model and extracted integrator 1 |
 | Model against transistors, every counted cycle: largest difference of x2 after one step of the model from the circuit's state and bit | at most 6.5 mV | 0.096 mV | ff_hot | met | model and extracted integrator 1 |
-| Transistors, whole modulator from t = 0: largest \ | VGS\ VGD\ | , \ VGD\ | or \ | at most 2.3 | extracted integrator 1 |
+| Transistors, whole modulator from t = 0: largest abs(VGS), abs(VGD) or abs(VDS) of any device of a bootstrapped switch | at most 2.3 V | 2.111 V | ff_hot | met | extracted integrator 1 |
 | Transistors: wrong comparator decisions for inputs down to 1 mV | at most 0 | 0 | tt | met | schematic |
 | Transistors: wrong decisions down to 0.1 mV of the comparator under the loop's strobe, bias, supply and input conditions | at most 0 | 0 | tt | met | schematic |
 | Transistors: strobe to settled y | at most 20 ns | 2.2 ns | ss_hot | met | schematic |
@@ -95,6 +95,11 @@ stretch row model_dr read 86.74 to 88.24 dB.
 | Transistors, mismatch: input-referred offset of the comparator under the loop's conditions | at most 20 mV | 10.281 mV | ss_cold sample 4 | met | schematic |
 | Transistors, mismatch: OTA 1 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 3.2897 mV | tt sample 2 | met | schematic |
 | Transistors, mismatch: OTA 2 output common-mode error with the outputs 0.25 V a side off vcm | at most 50 mV | 23.167 mV | tt sample 1 | met | schematic |
+
+The offset row is measured with the DAC pattern fixed at +1 -1 -1 +1; in the
+modulator the bits can line up with the fs/2 chopper, and part of the
+residual offset then does not cancel, so the converter's own offset can be
+larger.
 
 The rows after the specification's (from "phi1 rises only after phi2d") are
 the project's own, for faults found in review and for block functions; the

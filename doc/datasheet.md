@@ -89,7 +89,7 @@ and the other blocks from their schematics.
 | Model against transistors, one step, rms x1 difference | 1.99 | 2.25 | 2.54 | mV | at most 7 (own row) | model and extracted integrator 1 |
 | Model against transistors, one step, rms x2 difference | 0.026 | 0.056 | 0.080 | mV | at most 3 (own row) | model and extracted integrator 1 |
 | Charge-balance error at +1/4 FS DC, 200 cycles | 0.0031 | 0.0031 | 0.0100 | %FS | at most 0.5 | extracted integrator 1 |
-| Input-referred offset, chopped at fs/2, 20 mismatch samples at ss_cold | 5.7 |  | 102.9 | uV | at most 500 | extracted integrator 1 |
+| Input-referred offset, chopped at fs/2, fixed DAC pattern +1 -1 -1 +1, 20 mismatch samples at ss_cold | 5.7 |  | 102.9 | uV | at most 500 | extracted integrator 1 |
 | Input-referred noise estimate, 20 kHz | 9.076 | 10.92 | 13.38 | uVrms | at most 15 | extracted integrator 1 |
 | Supply power | 0.672 | 1.066 | 1.760 | mW | at most 1.7 (tt) | extracted integrator 1 |
 | Integrator 1 output, least distance from a rail | 0.4608 | 0.5687 | 0.6501 | V | at least 0.2 | extracted integrator 1 |
@@ -105,6 +105,10 @@ and the other blocks from their schematics.
 | Comparator strobe to settled y | 1.15 | 1.4 | 2.2 | ns | at most 20 (own row) | schematic |
 | Sequencer worst setup slack, slow and fast, 5 % derate | 95.42 | 95.42 | 95.42 | ns | at least 0 | routed sequencer |
 | Sequencer worst hold slack, slow and fast, 5 % derate | 0.1199 | 0.1199 | 0.1199 | ns | at least 0 | routed sequencer |
+
+The offset is measured with the DAC pattern fixed. In the modulator the bits
+can line up with the fs/2 chopper, and part of the residual offset then does
+not cancel, so the converter's own offset can be larger.
 
 The supply power is the modulator bench's own figure at each corner
 (0.672 mW at ss_cold, 1.066 mW at tt, 1.020 mW at ss_hot and 1.760 mW at
