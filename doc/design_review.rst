@@ -305,7 +305,10 @@ pending list.
        79 min 44 s and 154.4 CPU-minutes, 54 % of the first run, with
        chgtol=1e-15 and eight more reset cycles in the modulator bench, so
        the half aimed at was not reached; part of the fall is the first
-       run's heavier machine load.
+       run's heavier machine load. Later: the plan's budget of 130
+       CPU-minutes is not met (pending list); on the slower cores of a
+       later machine the default check of 4771b9c took 154 min 13 s pinned
+       to two cores and 299.6 CPU-minutes.
    * - D5
      - The datasheet gave one supply power for every corner, the tt figure.
      - low

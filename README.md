@@ -47,8 +47,10 @@ corner on those netlists.
 
 Both configurations ended with SIGNOFF PASS under the release bars: every
 row of the specification and of the project's own is met at every corner,
-all four planted faults were caught, and the pending list is empty. The
-stretch row model_dr read 86.74 to 88.24 dB.
+all four planted faults were caught, and the pending list was empty. The
+stretch row model_dr read 86.74 to 88.24 dB. Release 1.0 misses one point
+of its own plan: the whole check is over its simulation budget (below), and
+the pending list now holds that.
 
 | Row | Limit | Worst | At | Status | From |
 |---|---|---|---|---|---|
@@ -127,7 +129,14 @@ Ci1 and integrated to ten times the loop crossover, divided by OSR, plus
 
 The run took 4784 s (79 min 44 s) in `make release` on two cores, within
 the 100 minutes that a two-core machine allows, and 154.4 CPU-minutes in all
-(doc/notes/simulation_time.md has the CPU time of every bench).
+(doc/notes/simulation_time.md has the CPU time of every bench). That is over
+the plan's simulation budget of 130 CPU-minutes for the whole check, and
+each modulator deck took 15.0 to 19.6 CPU-minutes against 10. On the slower
+cores of a later machine the default check, `JOBS=2 taskset -c 0,1 bash
+.ci/run` on a clean clone of 4771b9c, took 9253 s (154 min 13 s) in
+`make test` and 299.6 CPU-minutes, its modulator decks spanning the same
+287,750 to 370,695 iterations as the release run's, so on that machine the
+check does not fit two cores.
 
 ## Use
 

@@ -328,3 +328,29 @@ also took a fifth off the offset samples and the characterisation's offset
 decks. The whole check is 54 % of the 285.8 CPU-minutes of the run of
 476b701, so the half is still not reached; the four modulator decks are
 now 47 % of the logged CPU time.
+
+### The default check on slower cores
+`JOBS=2 taskset -c 0,1 bash .ci/run` on a clean clone of 4771b9c (3181988
+with documents changed), with an empty HOME, a copy of the shared folder
+beside it and nothing else on cores 0 and 1, ran the default `make test`
+on a later machine (AMD EPYC, 2.0 GHz in /proc/cpuinfo). Both
+configurations ended SIGNOFF PASS and the unit tests gave 358 passed, 0
+failed, but `make test` took 9253 s (154 min 13 s), over the 100 minutes
+that two cores allow, and the shell counted 299.6 CPU-minutes for the whole
+of .ci/run. The CPU-time wrapper was not on the PATH, so there is no
+per-bench table.
+
+| Modulator deck | Iterations | Timepoints | Elapsed, from ngspice | Release run's CPU |
+| --- | --- | --- | --- | --- |
+| tt | 330,177 | 79,536 | 1865 s | 940 s |
+| ss_cold | 370,695 | 84,288 | 2381 s | 1177 s |
+| ss_hot | 313,609 | 75,907 | 2271 s | 939 s |
+| ff_hot | 287,750 | 70,355 | 1953 s | 898 s |
+
+The decks span the same 287,750 to 370,695 iterations as in the release
+run (the section above gives only that range, not each corner), and the
+check's CPU time rose 1.94 times, so the work looks the same and each core
+about half as fast. Neither run meets the architecture's simulation budget
+of 130 CPU-minutes for the whole check and 10 for each modulator deck; the
+release run came nearest, at 154.4 and 15.0 to 19.6. The pending list holds
+it.
